@@ -5,13 +5,13 @@ IVERILOG ?= iverilog
 CONFIG := signoff/igula.toml
 CORNER ?= tt
 
-.PHONY: all rtl test pytest signoff channel sim clean
+.PHONY: all rtl test pytest signoff channel sim crossings clean
 
 all: rtl
 
 # controller for the ngspice co-simulation
 # Transistor runs calibrate on two pairs to keep the channel bench short; silicon keeps the default of 1024.
-rtl: build/rtl/igula_ctrl.vvp build/rtl/fpn_sequence.vvp build/rtl/power_sequence.vvp
+rtl: build/rtl/igula_ctrl.vvp build/rtl/fpn_sequence.vvp build/rtl/power_sequence.vvp build/rtl/convert_sequence.vvp
 
 build/rtl/igula_ctrl.vvp: rtl/igula_ctrl.sv
 	mkdir -p build/rtl
@@ -21,6 +21,7 @@ build/rtl/igula_ctrl.vvp: rtl/igula_ctrl.sv
 # The fpn run idles only 8 clocks: it is repeated for every mismatch sample.
 SEQUENCE_fpn := -P sequencer.MODE=0 -P sequencer.IDLE=8
 SEQUENCE_power := -P sequencer.MODE=1 -P sequencer.IDLE=32
+SEQUENCE_convert := -P sequencer.MODE=2 -P sequencer.IDLE=4
 
 build/rtl/%_sequence.vvp: benches/sequencer.sv
 	mkdir -p build/rtl
@@ -44,6 +45,18 @@ channel: rtl
 
 sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench once at every crossing corner, outside CI; benches run side by side
+CROSSING_BENCHES := startup cds_loop cds_step settle loop convert comparator phases shifter
+CROSSING_CORNERS := ss_hot ff_cold ff_hot_low ss_cold_bcs ff_hot_wcs
+
+crossings: rtl
+	rm -rf build/crossings && mkdir -p build/crossings
+	printf '%s\n' $(CROSSING_BENCHES) | xargs -P 8 -I{} sh -c 'for corner in $(CROSSING_CORNERS); do \
+	  rm -f build/signoff/crossings.sim.{}/spec/table.md; \
+	  signoff sim benches/crossings.toml {} --corner $$corner > build/crossings/{}@$$corner.log 2>&1; \
+	  cp build/signoff/crossings.sim.{}/spec/table.md build/crossings/{}@$$corner.md 2>/dev/null; done'
+	$(PYTHON) scripts/crossings_table.py
 
 clean:
 	rm -rf build

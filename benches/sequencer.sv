@@ -1,10 +1,11 @@
 `timescale 1ns / 1ps
 
-// Bench sequencer for the short mismatch runs. It plays a fixed program of converter clocks in place of the
-// controller, so a run needs no full calibration: the fpn program takes a dark CDS, one calibration pair and
-// one dark conversion; the power program runs three frames as the controller does, a CDS and a conversion each.
+// Bench sequencer for the short runs. It plays a fixed program of converter clocks in place of the controller,
+// so a run needs no full calibration: the fpn program takes a dark CDS, one calibration pair and one dark
+// conversion; the power program runs three frames as the controller does, a CDS and a conversion each; the
+// convert program converts the converter's input at gain one, one conversion a frame, with no CDS.
 module sequencer #(
-    parameter int MODE = 0,  // 0: fpn, 1: power
+    parameter int MODE = 0,  // 0: fpn, 1: power, 2: convert
     parameter int IDLE = 32  // idle clocks on VCAL after reset
 ) (
     input  logic clk,
@@ -63,6 +64,9 @@ module sequencer #(
         amp = now[0];
         first = now < pair_start + 58;
       end
+    end else if (MODE == 2) begin
+      amp = now[0];
+      first = (now - IDLE) % 20 < 2;
     end else begin
       // frames of 20 clocks: input sampling in clock 0, S1 in 2 to 8, S2 from 13 to the next clock 0
       if (now < IDLE + 60) begin

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import channel_post
+import convert_post
 import fpn_post
 import igula_measure as measure
 
@@ -16,7 +17,8 @@ class Recorder:
     def __init__(self):
         self.rows = []
         self.state = {name: 0.0 for name in ("amp", "first", "sel_vcal", "force_en", "force_d", "d_hi", "d_lo",
-                                             "s1", "s2", "valid", "xcol.ota_inp", "xcol.ota_inn", "col")}
+                                             "s1", "s2", "valid", "xcol.ota_inp", "xcol.ota_inn", "col",
+                                             "vo", "vrefa")}
         self.state.update({f"code{bit}": 0.0 for bit in range(10)})
         self.state["col"] = 1.6
         self.state["xcol.ota_inp"] = self.state["xcol.ota_inn"] = 0.6
@@ -102,3 +104,33 @@ def test_channel_without_pixels_counts_its_calibrations_only():
     play(recorder, convert(0.5, 1.0, 14, force=0), vcal=True, force=0)
     recorder.clock()
     assert channel_post.figures(recorder.table()) == {"calibrations": 3}
+
+
+def converter_run(levels, gain=1.0):
+    recorder = Recorder()
+    recorder.clock(vrefa=0.4)
+    for x in levels:
+        recorder.state["vo"] = 0.4 + x
+        play(recorder, convert(gain * x, 1.0, 10))
+    recorder.clock()
+    return recorder.table()
+
+
+def test_convert_codes_against_the_held_inputs():
+    found = convert_post.figures(converter_run([0.211, 0.633]))
+    assert found["ideal_1"] == pytest.approx(0.211 / measure.LSB_V)
+    assert found["ideal_2"] == pytest.approx(0.633 / measure.LSB_V)
+    assert found["code_err_lsb"] < 1.0
+
+
+def test_convert_sees_a_gain_error_of_either_sign():
+    # 1% gain error, high then low: 8.1 LSB at the upper level in both orders, within a code step
+    high = convert_post.figures(converter_run([0.211, 0.633], gain=1.01))
+    low = convert_post.figures(converter_run([0.633, 0.211], gain=0.99))
+    assert high["code_err_lsb"] == pytest.approx(8.1, abs=1.0)
+    assert low["code_err_lsb"] == pytest.approx(8.1, abs=1.0)
+
+
+def test_convert_refuses_a_short_run():
+    with pytest.raises(measure.MeasureError, match="complete conversions"):
+        convert_post.figures(converter_run([0.211]))
