@@ -21,7 +21,7 @@ build/rtl/igula_ctrl.vvp: rtl/igula_ctrl.sv
 # The fpn run idles only 8 clocks: it is repeated for every mismatch sample.
 SEQUENCE_fpn := -P sequencer.MODE=0 -P sequencer.IDLE=8
 SEQUENCE_power := -P sequencer.MODE=1 -P sequencer.IDLE=32
-SEQUENCE_convert := -P sequencer.MODE=2 -P sequencer.IDLE=4
+SEQUENCE_convert := -P sequencer.MODE=2 -P sequencer.IDLE=16
 
 build/rtl/%_sequence.vvp: benches/sequencer.sv
 	mkdir -p build/rtl

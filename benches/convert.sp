@@ -4,9 +4,11 @@ Igula converter alone: conversions of two held inputs at gain one, rebuilt with 
 * bench source through 200 ohm. x = V_O - VREFA is 0.211 V (d1 = -1 then a residue near zero, the R3 case) and
 * 0.633 V (digits of both signs).
 
-* supplies from zero, with the bias, the CMFB and the references settling in the idle clocks
-vdd vdd 0 pwl(0 0 0.3u {vdd})
-vhv vddhv 0 pwl(0 0 0.3u {vddhv})
+* supplies from zero
+* The switched-capacitor CMFB halves its error at each refresh, so the 16 idle clocks after reset bring the
+* output common mode from a rail to within a few millivolts of VCM before the first conversion.
+vdd vdd 0 pwl(0 0 0.1u {vdd})
+vhv vddhv 0 pwl(0 0 0.1u {vddhv})
 
 * references and converter input, each through 200 ohm
 vrp_source vrp_s 0 0.8
@@ -14,7 +16,7 @@ vrn_source vrn_s 0 0.4
 vcm_source vcm_s 0 0.6
 vrefa_source vrefa_s 0 0.4
 vcal_source vcal_s 0 0.9
-vvo_source vo_s 0 pwl(0 0.611 1.5u 0.611 1.51u 1.033)
+vvo_source vo_s 0 pwl(0 0.611 1.4u 0.611 1.41u 1.033)
 xr_vrp vrp_s vrp 0 rsil w=0.5u l=14.3u b=0
 xr_vrn vrn_s vrn 0 rsil w=0.5u l=14.3u b=0
 xr_vcm vcm_s vcm 0 rsil w=0.5u l=14.3u b=0
@@ -25,7 +27,7 @@ xr_vo vo_s vo 0 rsil w=0.5u l=14.3u b=0
 * 20 MHz clock, reset released at the end of the ramp
 vclk_source clk_s 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
 xr_clk clk_s clk 0 rsil w=0.5u l=14.3u b=0
-vrst_source rst_n_s 0 pwl(0 0 0.3u 0 0.3002u {vdd})
+vrst_source rst_n_s 0 pwl(0 0 0.1u 0 0.1002u {vdd})
 xr_rst rst_n_s rst_n 0 rsil w=0.5u l=14.3u b=0
 
 * bench sequencer in place of the controller
@@ -57,7 +59,7 @@ xwire_strobe strobe 0 cparasitic c=8f
 xwire_ib_ota ib_ota 0 cparasitic c=10f
 
 .save clk amp first sel_vcal force_en force_d d_hi d_lo vo vrefa outp outn
-.tran 0.5n 2.62u
+.tran 0.5n 2.92u
 
 .control
 set num_threads=1

@@ -102,32 +102,45 @@ def table(spec_rows, figures, netlists, listed, run):
 
 
 def bench_times(spec_folder):
-    """{bench: (runs, longest minutes)} from the files that each run of a sign-off run leaves behind."""
+    """{bench: (runs, longest minutes, core-minutes)} from the files that each run of a sign-off run leaves behind."""
     times = {}
     for folder in sorted(pathlib.Path(spec_folder).glob("*/*/")):
         start = next((folder / name for name in ("run.sp", "header.spice") if (folder / name).exists()), None)
         end = next((folder / name for name in ("post.log", "run.log", "command.log") if (folder / name).exists()), None)
         if start and end:
             minutes = (end.stat().st_mtime - start.stat().st_mtime) / 60
-            runs, longest = times.get(folder.parent.name, (0, 0.0))
-            times[folder.parent.name] = (runs + 1, max(longest, minutes))
+            runs, longest, total = times.get(folder.parent.name, (0, 0.0, 0.0))
+            times[folder.parent.name] = (runs + 1, max(longest, minutes), total + minutes)
     return times
 
 
 def time_table(times):
-    lines = ["| Bench | Runs | Longest run, minutes |", "|---|---|---|"]
-    lines += [f"| {bench} | {runs} | {longest:.1f} |" for bench, (runs, longest) in sorted(times.items())]
+    lines = ["| Bench | Runs | Longest run, minutes | Core-minutes |", "|---|---|---|---|"]
+    lines += [f"| {bench} | {runs} | {longest:.1f} | {total:.1f} |"
+              for bench, (runs, longest, total) in sorted(times.items())]
+    lines.append(f"| all | {sum(runs for runs, _, _ in times.values())} | | "
+                 f"{sum(total for _, _, total in times.values()):.1f} |")
     return "\n".join(lines)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("--times", action="store_true", help="print only the run time of each bench")
     parser.add_argument("--config", default="signoff/igula.toml")
     parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--run", required=True, help="words that name the run, for the table's first line")
+    parser.add_argument("--run", default="", help="words that name the run, for the table's first line")
     parser.add_argument("--readme", default="README.md")
     arguments = parser.parse_args()
+    if arguments.times:
+        times = bench_times(pathlib.Path(arguments.values).parent)
+        if not times:
+            print(f"results_table: no bench runs beside {arguments.values}", file=sys.stderr)
+            return 1
+        print(time_table(times))
+        return 0
+    if not arguments.run:
+        parser.error("--run names the run that the table comes from")
     try:
         figures, netlists = values(arguments.values)
         text = table(rows(arguments.config), figures, netlists, pending(arguments.pending), arguments.run)

@@ -56,4 +56,5 @@ def test_bench_times_from_run_folders(tmp_path):
     (folder / "run.log").write_text("")
     os.utime(folder / "run.sp", (1000, 1000))
     os.utime(folder / "run.log", (1000 + 180, 1000 + 180))
-    assert results_table.bench_times(tmp_path) == {"settle": (1, 3.0)}
+    assert results_table.bench_times(tmp_path) == {"settle": (1, 3.0, 3.0)}
+    assert "| settle | 1 | 3.0 | 3.0 |" in results_table.time_table(results_table.bench_times(tmp_path))
