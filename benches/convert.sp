@@ -59,7 +59,7 @@ xwire_strobe strobe 0 cparasitic c=8f
 xwire_ib_ota ib_ota 0 cparasitic c=10f
 
 .save clk amp first sel_vcal force_en force_d d_hi d_lo vo vrefa outp outn
-.tran 0.5n 2.92u
+.tran 0.5n 3.0u
 
 .control
 set num_threads=1
