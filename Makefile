@@ -23,7 +23,7 @@ SEQUENCE_fpn := -P sequencer.MODE=0 -P sequencer.IDLE=8
 SEQUENCE_power := -P sequencer.MODE=1 -P sequencer.IDLE=32
 SEQUENCE_convert := -P sequencer.MODE=2 -P sequencer.IDLE=16
 
-build/rtl/%_sequence.vvp: benches/sequencer.sv
+build/rtl/%_sequence.vvp: benches/sequencer.sv Makefile
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 $(SEQUENCE_$*) -o $@ $<
 
