@@ -1,7 +1,5 @@
 Igula start-up from zero: bias copies at fast and slow ramps, whole column in both supply orders
 
-.include pixel.sp
-
 * Bias copies, each with the next-stage diodes. Fast copies ramp in 20 ns, 1 us apart, so the start-up
 * circuit itself sets the time; slow copies ramp in 200 us, one after the other, where the capacitor-coupled
 * start-up gets almost no kick. a and c: vdd first; b and d: vddhv first.
@@ -44,14 +42,12 @@ xld lota_d lcds_d lcol_d vdd_d vddhv_d 0 loads
 
 * Whole columns with 1 us ramps, e: vdd first, f: vddhv first. The controller is held in reset and drives every
 * converter control pin low, and no clock runs: the CDS amplifier has no feedback, and only the power-good and
-* the clamp keep V_O off the 1.2 V switches.
+* the clamp keep V_O off the 1.2 V switches. No pixel row is selected, so only the column load holds the line.
 vdde vdd_e 0 pwl(0 0 1u {vdd})
 vhve vddhv_e 0 pwl(0 0 1u 0 2u {vddhv})
 vddf vdd_f 0 pwl(0 0 1u 0 2u {vdd})
 vhvf vddhv_f 0 pwl(0 0 1u {vddhv})
-vlow low_s 0 0
-xr_low_e low_s low_e 0 rsil w=0.5u l=14.3u b=0
-xr_low_f low_s low_f 0 rsil w=0.5u l=14.3u b=0
+.subckt references vrp vrn vcm vrefa vrefc vcal
 vrp_source vrp_s 0 pwl(0 0 1u 0.8)
 vrn_source vrn_s 0 pwl(0 0 1u 0.4)
 vcm_source vcm_s 0 pwl(0 0 1u 0.6)
@@ -64,11 +60,12 @@ xr_vcm vcm_s vcm 0 rsil w=0.5u l=14.3u b=0
 xr_vrefa vrefa_s vrefa 0 rsil w=0.5u l=14.3u b=0
 xr_vrefc vrefc_s vrefc 0 rsil w=0.5u l=14.3u b=0
 xr_vcal vcal_s vcal 0 rsil w=0.5u l=14.3u b=0
+.ends references
 
-xcole col_e vrefc vrefa vcal vrp vrn vcm 0 0 0 0 0 0 0 0 0 d_hi_e d_lo_e vdd_e vddhv_e 0 column
-xpixe col_e pd_e vddhv_e low_e low_e vddhv_e 0 pixel
-xcolf col_f vrefc vrefa vcal vrp vrn vcm 0 0 0 0 0 0 0 0 0 d_hi_f d_lo_f vdd_f vddhv_f 0 column
-xpixf col_f pd_f vddhv_f low_f low_f vddhv_f 0 pixel
+xrefe vrp_e vrn_e vcm_e vrefa_e vrefc_e vcal_e references
+xreff vrp_f vrn_f vcm_f vrefa_f vrefc_f vcal_f references
+xcole col_e vrefc_e vrefa_e vcal_e vrp_e vrn_e vcm_e 0 0 0 0 0 0 0 0 0 d_hi_e d_lo_e vdd_e vddhv_e 0 column
+xcolf col_f vrefc_f vrefa_f vcal_f vrp_f vrn_f vcm_f 0 0 0 0 0 0 0 0 0 d_hi_f d_lo_f vdd_f vddhv_f 0 column
 
 .save i(va1) i(va2) i(va3) i(vb1) i(vb2) i(vb3) i(vc1) i(vc2) i(vc3) i(vd1) i(vd2) i(vd3) i(vdda) i(vhva)
 + v(vdd_a) v(vddhv_a) v(vdd_b) v(vdd_c) v(vddhv_c) v(vdd_d) v(vdd_e) v(vdd_f)
@@ -78,6 +75,8 @@ xpixf col_f pd_f vddhv_f low_f low_f vddhv_f 0 pixel
 + v(xcole.vo) v(xcolf.vo) v(xcole.xbias.cds_low) v(xcolf.xbias.cds_low) v(xcole.xbias.col_low)
 + v(xcolf.xbias.col_low) v(xcole.xbias.ngate) v(xcolf.xbias.ngate)
 
+* The column copies stop with a time step too small at ss_cold -20 C with reltol 1e-3, while vddhv rises.
+.options reltol=1e-4
 .tran 5n 420u 0 2u
 
 .control
