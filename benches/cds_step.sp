@@ -1,5 +1,6 @@
 * cds_step: pixel and CDS over a dark and a bright frame
 
+.include ../ip/bias.sp
 .include ../ip/cds_ota.sp
 .include ../ip/cds.sp
 .include ../ip/level_shift.sp
@@ -8,6 +9,7 @@
 * Frames are 20 clocks of 50 ns: frame A (dark) starts at 200 ns, frame B (0.8 V swing) at 1200 ns
 * and frame C (overexposed) at 2200 ns.
 .param tclk=50n ta=200n tb=1200n tc=2200n
+.param plate_p=0.6 plate_n=0.6
 
 vdd vdd 0 {vdd}
 vhv vddhv 0 {vddhv}
@@ -17,10 +19,16 @@ vrefc_src refsrc 0 0.4125
 xrref vrefc refsrc 0 rsil w=0.5u l=14.3u b=0
 vcm_src cmsrc 0 0.6
 xrcm vcm cmsrc 0 rsil w=0.5u l=14.3u b=0
+vrefa_src refasrc 0 0.4
+xrrefa vrefa refasrc 0 rsil w=0.5u l=14.3u b=0
+vplp_src plpsrc 0 {plate_p}
+xrplp platep plpsrc 0 rsil w=0.5u l=14.3u b=0
+vpln_src plnsrc 0 {plate_n}
+xrpln platen plnsrc 0 rsil w=0.5u l=14.3u b=0
 
-* Bias from bench sources until the bias block is placed.
-icds ib_cds 0 10u
-icol vddhv ib_col 10u
+* bias block, its ib_ota into a copy of the residue OTA's reference diode
+xbias ib_ota ib_cds ib_col vdd vddhv 0 bias
+xmota ib_ota ib_ota vdd vdd sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 
 * s1 (clocks 2 to 8) and s2 (clock 13 to the end of clock 0 of the next frame), 1.2 V logic
 vs1_src s1src 0 pwl(0 0
@@ -61,23 +69,55 @@ iph pd 0 pwl(0 0 {tb+2*tclk} 0 {tb+2*tclk+1n} 38n {tb+9*tclk} 38n {tb+9*tclk+1n}
 xpix pix pd rst tx sel vddhv 0 pixel
 xcds pix vrefc s1 s2 vo ib_cds ib_col vdd vddhv 0 cds
 
-* converter input: C1P + C2P (0.5 pF) reset to vcm, then on vo for 45 ns in clock 18 of each frame.
-* Both switches are hv nMOS driven from bench sources at vddhv, with 1 ns between them.
-vcon_src consrc 0 pwl(0 0
-+ {ta+18*tclk+2.5n} 0 {ta+18*tclk+2.7n} {vddhv} {ta+19*tclk-2.5n} {vddhv} {ta+19*tclk-2.3n} 0
-+ {tb+18*tclk+2.5n} 0 {tb+18*tclk+2.7n} {vddhv} {tb+19*tclk-2.5n} {vddhv} {tb+19*tclk-2.3n} 0
-+ {tc+18*tclk+2.5n} 0 {tc+18*tclk+2.7n} {vddhv} {tc+19*tclk-2.5n} {vddhv} {tc+19*tclk-2.3n} 0)
-vrcm_src rcmsrc 0 pwl(0 {vddhv}
-+ {ta+18*tclk+1.3n} {vddhv} {ta+18*tclk+1.5n} 0 {ta+19*tclk-1.5n} 0 {ta+19*tclk-1.3n} {vddhv}
-+ {tb+18*tclk+1.3n} {vddhv} {tb+18*tclk+1.5n} 0 {tb+19*tclk-1.5n} 0 {tb+19*tclk-1.3n} {vddhv}
-+ {tc+18*tclk+1.3n} {vddhv} {tc+18*tclk+1.5n} 0 {tc+19*tclk-1.5n} 0 {tc+19*tclk-1.3n} {vddhv})
-xrcon con consrc 0 rsil w=0.5u l=14.3u b=0
-xrrcm rcm rcmsrc 0 rsil w=0.5u l=14.3u b=0
-xmcon vo con cs 0 sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmrcm vcm rcm cs 0 sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xcs cs 0 cap_cmim w=18.25u l=18.25u
+* converter input step at gain two, as in mdac: in clock 18 a reset sub-phase (bottom plates on
+* plate_p and plate_n, top plates on vcm), then C1P and C2P sample vo and C1N and C2N sample vrefa with
+* their top plates tied to each other only. The bench holds the sample for 90 ns, past the converter's
+* own 35 ns, so that the settling figure has a settled end value.
+.param t_rst=1.5n t_rst_end=12n t_smp=13.5n t_smp_end=90n
+vrst_c_src rcsrc 0 pwl(0 0
++ {ta+18*tclk+t_rst} 0 {ta+18*tclk+t_rst+0.2n} {vdd} {ta+18*tclk+t_rst_end} {vdd} {ta+18*tclk+t_rst_end+0.2n} 0
++ {tb+18*tclk+t_rst} 0 {tb+18*tclk+t_rst+0.2n} {vdd} {tb+18*tclk+t_rst_end} {vdd} {tb+18*tclk+t_rst_end+0.2n} 0
++ {tc+18*tclk+t_rst} 0 {tc+18*tclk+t_rst+0.2n} {vdd} {tc+18*tclk+t_rst_end} {vdd} {tc+18*tclk+t_rst_end+0.2n} 0)
+vrstb_c_src rcbsrc 0 pwl(0 {vdd}
++ {ta+18*tclk+t_rst} {vdd} {ta+18*tclk+t_rst+0.2n} 0 {ta+18*tclk+t_rst_end} 0 {ta+18*tclk+t_rst_end+0.2n} {vdd}
++ {tb+18*tclk+t_rst} {vdd} {tb+18*tclk+t_rst+0.2n} 0 {tb+18*tclk+t_rst_end} 0 {tb+18*tclk+t_rst_end+0.2n} {vdd}
++ {tc+18*tclk+t_rst} {vdd} {tc+18*tclk+t_rst+0.2n} 0 {tc+18*tclk+t_rst_end} 0 {tc+18*tclk+t_rst_end+0.2n} {vdd})
+vsmp_c_src scsrc 0 pwl(0 0
++ {ta+18*tclk+t_smp} 0 {ta+18*tclk+t_smp+0.2n} {vdd} {ta+18*tclk+t_smp_end} {vdd} {ta+18*tclk+t_smp_end+0.2n} 0
++ {tb+18*tclk+t_smp} 0 {tb+18*tclk+t_smp+0.2n} {vdd} {tb+18*tclk+t_smp_end} {vdd} {tb+18*tclk+t_smp_end+0.2n} 0
++ {tc+18*tclk+t_smp} 0 {tc+18*tclk+t_smp+0.2n} {vdd} {tc+18*tclk+t_smp_end} {vdd} {tc+18*tclk+t_smp_end+0.2n} 0)
+vsmpb_c_src scbsrc 0 pwl(0 {vdd}
++ {ta+18*tclk+t_smp} {vdd} {ta+18*tclk+t_smp+0.2n} 0 {ta+18*tclk+t_smp_end} 0 {ta+18*tclk+t_smp_end+0.2n} {vdd}
++ {tb+18*tclk+t_smp} {vdd} {tb+18*tclk+t_smp+0.2n} 0 {tb+18*tclk+t_smp_end} 0 {tb+18*tclk+t_smp_end+0.2n} {vdd}
++ {tc+18*tclk+t_smp} {vdd} {tc+18*tclk+t_smp+0.2n} 0 {tc+18*tclk+t_smp_end} 0 {tc+18*tclk+t_smp_end+0.2n} {vdd})
+xrrc rc rcsrc 0 rsil w=0.5u l=14.3u b=0
+xrrcb rcb rcbsrc 0 rsil w=0.5u l=14.3u b=0
+xrsc sc scsrc 0 rsil w=0.5u l=14.3u b=0
+xrscb scb scbsrc 0 rsil w=0.5u l=14.3u b=0
 
-.save v(vdd) v(pix) v(vo) v(vrefc) v(s1) v(s2) v(pd) v(cs) i(vhv) i(vdd)
+xwire vo conv cparasitic c=30f
+xsp1n conv sc bp1 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsp1p conv scb bp1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsp2n conv sc bp2 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsp2p conv scb bp2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrp1n platep rc bp1 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrp1p platep rcb bp1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrp2n platep rc bp2 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrp2p platep rcb bp2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc1p bp1 tp cap_cmim w=12.9u l=12.9u
+xc2p bp2 tp cap_cmim w=12.9u l=12.9u
+xrtpn tp rc vcm 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrtpp tp rcb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xstn tp vdd tn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstp tp 0 tn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc1n bn tn cap_cmim w=12.9u l=12.9u
+xc2n bn tn cap_cmim w=12.9u l=12.9u
+xsnn vrefa sc bn 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsnp vrefa scb bn vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrnn platen rc bn 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrnp platen rcb bn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.save v(vdd) v(pix) v(vo) v(vrefc) v(s1) v(s2) v(pd) v(tp) v(bp1) i(vhv) i(vdd)
 
 .control
 set num_threads=1
@@ -103,13 +143,29 @@ let cds_gain = (vo_b - vo_a)/(dsig_v - dsig_dark_mv*1e-3)
 let gain_err_pct = (cds_gain/0.96875 - 1)*100
 print dsig_dark_mv vo_dark_mv dsig_v vo_sig_v cds_gain gain_err_pct
 
-* settling after the sampling capacitor connects at 2102.6 ns
-let verr = abs(v(vo) - vo_b)
-let tset = -1
-meas tran tset when verr=0.4m cross=last from=2102.6n to=2147.4n
-if tset > 0
-  let vo_settle_ns = (tset - 2102.6n)*1e9
-  print vo_settle_ns
+* settling after the sampling capacitors connect, dark and full scale, each against its own end value
+let t_con_a = 200n + 18*50n + 13.6n
+let t_con_b = 1200n + 18*50n + 13.6n
+meas tran vo_end_a find v(vo) at=1188n
+meas tran vo_end_b find v(vo) at=2188n
+let verr_a = abs(v(vo) - vo_end_a)
+let verr_b = abs(v(vo) - vo_end_b)
+let tset_a = -1
+let tset_b = -1
+meas tran tset_a when verr_a=0.4m cross=last from=1113.6n to=1188n
+meas tran tset_b when verr_b=0.4m cross=last from=2113.6n to=2188n
+meas tran kick_a_mv min v(vo) from=1113.6n to=1188n
+meas tran kick_b_mv min v(vo) from=2113.6n to=2188n
+if tset_a > 0
+  if tset_b > 0
+    let settle_dark_ns = (tset_a - t_con_a)*1e9
+    let settle_full_ns = (tset_b - t_con_b)*1e9
+    let vo_settle_ns = settle_full_ns
+    if settle_dark_ns > settle_full_ns
+      let vo_settle_ns = settle_dark_ns
+    end
+    print settle_dark_ns settle_full_ns vo_settle_ns
+  end
 end
 
 * clamp: highest vo above vdd, open loop between s1 and s2 and with the overexposed pixel in frame C

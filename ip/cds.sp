@@ -6,81 +6,81 @@
 xamp vrefc ainn vo ib_cds vddhv vss cds_ota
 
 * offset capacitor between summing node and amplifier input
-xca0 ainn sum cap_cmim w=26u l=26u $ about 1 pF, ten times the input pair gate so the loop loses under 10%
+xca0 ainn sum cap_cmim w=44u l=44u $ about 2.9 pF, ten times the input pair gate so the loop loses under 10%
 
-* input capacitor, 31 units of 24 fF
-xca1_1 sum pix cap_cmim w=4u l=4u
-xca1_2 sum pix cap_cmim w=4u l=4u
-xca1_3 sum pix cap_cmim w=4u l=4u
-xca1_4 sum pix cap_cmim w=4u l=4u
-xca1_5 sum pix cap_cmim w=4u l=4u
-xca1_6 sum pix cap_cmim w=4u l=4u
-xca1_7 sum pix cap_cmim w=4u l=4u
-xca1_8 sum pix cap_cmim w=4u l=4u
-xca1_9 sum pix cap_cmim w=4u l=4u
-xca1_10 sum pix cap_cmim w=4u l=4u
-xca1_11 sum pix cap_cmim w=4u l=4u
-xca1_12 sum pix cap_cmim w=4u l=4u
-xca1_13 sum pix cap_cmim w=4u l=4u
-xca1_14 sum pix cap_cmim w=4u l=4u
-xca1_15 sum pix cap_cmim w=4u l=4u
-xca1_16 sum pix cap_cmim w=4u l=4u
-xca1_17 sum pix cap_cmim w=4u l=4u
-xca1_18 sum pix cap_cmim w=4u l=4u
-xca1_19 sum pix cap_cmim w=4u l=4u
-xca1_20 sum pix cap_cmim w=4u l=4u
-xca1_21 sum pix cap_cmim w=4u l=4u
-xca1_22 sum pix cap_cmim w=4u l=4u
-xca1_23 sum pix cap_cmim w=4u l=4u
-xca1_24 sum pix cap_cmim w=4u l=4u
-xca1_25 sum pix cap_cmim w=4u l=4u
-xca1_26 sum pix cap_cmim w=4u l=4u
-xca1_27 sum pix cap_cmim w=4u l=4u
-xca1_28 sum pix cap_cmim w=4u l=4u
-xca1_29 sum pix cap_cmim w=4u l=4u
-xca1_30 sum pix cap_cmim w=4u l=4u
-xca1_31 sum pix cap_cmim w=4u l=4u
+* input capacitor, 31 units of 101 fF
+xca1_1 sum pix cap_cmim w=8.2u l=8.2u $ 3.1 pF in all for 60 uV of kT/C at 85 C
+xca1_2 sum pix cap_cmim w=8.2u l=8.2u
+xca1_3 sum pix cap_cmim w=8.2u l=8.2u
+xca1_4 sum pix cap_cmim w=8.2u l=8.2u
+xca1_5 sum pix cap_cmim w=8.2u l=8.2u
+xca1_6 sum pix cap_cmim w=8.2u l=8.2u
+xca1_7 sum pix cap_cmim w=8.2u l=8.2u
+xca1_8 sum pix cap_cmim w=8.2u l=8.2u
+xca1_9 sum pix cap_cmim w=8.2u l=8.2u
+xca1_10 sum pix cap_cmim w=8.2u l=8.2u
+xca1_11 sum pix cap_cmim w=8.2u l=8.2u
+xca1_12 sum pix cap_cmim w=8.2u l=8.2u
+xca1_13 sum pix cap_cmim w=8.2u l=8.2u
+xca1_14 sum pix cap_cmim w=8.2u l=8.2u
+xca1_15 sum pix cap_cmim w=8.2u l=8.2u
+xca1_16 sum pix cap_cmim w=8.2u l=8.2u
+xca1_17 sum pix cap_cmim w=8.2u l=8.2u
+xca1_18 sum pix cap_cmim w=8.2u l=8.2u
+xca1_19 sum pix cap_cmim w=8.2u l=8.2u
+xca1_20 sum pix cap_cmim w=8.2u l=8.2u
+xca1_21 sum pix cap_cmim w=8.2u l=8.2u
+xca1_22 sum pix cap_cmim w=8.2u l=8.2u
+xca1_23 sum pix cap_cmim w=8.2u l=8.2u
+xca1_24 sum pix cap_cmim w=8.2u l=8.2u
+xca1_25 sum pix cap_cmim w=8.2u l=8.2u
+xca1_26 sum pix cap_cmim w=8.2u l=8.2u
+xca1_27 sum pix cap_cmim w=8.2u l=8.2u
+xca1_28 sum pix cap_cmim w=8.2u l=8.2u
+xca1_29 sum pix cap_cmim w=8.2u l=8.2u
+xca1_30 sum pix cap_cmim w=8.2u l=8.2u
+xca1_31 sum pix cap_cmim w=8.2u l=8.2u
 
 * feedback capacitor, 32 units
 * Every array has sum on its top plate, so the bottom-plate parasitic stays off the summing node.
-xca2_1 sum fb cap_cmim w=4u l=4u
-xca2_2 sum fb cap_cmim w=4u l=4u
-xca2_3 sum fb cap_cmim w=4u l=4u
-xca2_4 sum fb cap_cmim w=4u l=4u
-xca2_5 sum fb cap_cmim w=4u l=4u
-xca2_6 sum fb cap_cmim w=4u l=4u
-xca2_7 sum fb cap_cmim w=4u l=4u
-xca2_8 sum fb cap_cmim w=4u l=4u
-xca2_9 sum fb cap_cmim w=4u l=4u
-xca2_10 sum fb cap_cmim w=4u l=4u
-xca2_11 sum fb cap_cmim w=4u l=4u
-xca2_12 sum fb cap_cmim w=4u l=4u
-xca2_13 sum fb cap_cmim w=4u l=4u
-xca2_14 sum fb cap_cmim w=4u l=4u
-xca2_15 sum fb cap_cmim w=4u l=4u
-xca2_16 sum fb cap_cmim w=4u l=4u
-xca2_17 sum fb cap_cmim w=4u l=4u
-xca2_18 sum fb cap_cmim w=4u l=4u
-xca2_19 sum fb cap_cmim w=4u l=4u
-xca2_20 sum fb cap_cmim w=4u l=4u
-xca2_21 sum fb cap_cmim w=4u l=4u
-xca2_22 sum fb cap_cmim w=4u l=4u
-xca2_23 sum fb cap_cmim w=4u l=4u
-xca2_24 sum fb cap_cmim w=4u l=4u
-xca2_25 sum fb cap_cmim w=4u l=4u
-xca2_26 sum fb cap_cmim w=4u l=4u
-xca2_27 sum fb cap_cmim w=4u l=4u
-xca2_28 sum fb cap_cmim w=4u l=4u
-xca2_29 sum fb cap_cmim w=4u l=4u
-xca2_30 sum fb cap_cmim w=4u l=4u
-xca2_31 sum fb cap_cmim w=4u l=4u
-xca2_32 sum fb cap_cmim w=4u l=4u
+xca2_1 sum fb cap_cmim w=8.2u l=8.2u
+xca2_2 sum fb cap_cmim w=8.2u l=8.2u
+xca2_3 sum fb cap_cmim w=8.2u l=8.2u
+xca2_4 sum fb cap_cmim w=8.2u l=8.2u
+xca2_5 sum fb cap_cmim w=8.2u l=8.2u
+xca2_6 sum fb cap_cmim w=8.2u l=8.2u
+xca2_7 sum fb cap_cmim w=8.2u l=8.2u
+xca2_8 sum fb cap_cmim w=8.2u l=8.2u
+xca2_9 sum fb cap_cmim w=8.2u l=8.2u
+xca2_10 sum fb cap_cmim w=8.2u l=8.2u
+xca2_11 sum fb cap_cmim w=8.2u l=8.2u
+xca2_12 sum fb cap_cmim w=8.2u l=8.2u
+xca2_13 sum fb cap_cmim w=8.2u l=8.2u
+xca2_14 sum fb cap_cmim w=8.2u l=8.2u
+xca2_15 sum fb cap_cmim w=8.2u l=8.2u
+xca2_16 sum fb cap_cmim w=8.2u l=8.2u
+xca2_17 sum fb cap_cmim w=8.2u l=8.2u
+xca2_18 sum fb cap_cmim w=8.2u l=8.2u
+xca2_19 sum fb cap_cmim w=8.2u l=8.2u
+xca2_20 sum fb cap_cmim w=8.2u l=8.2u
+xca2_21 sum fb cap_cmim w=8.2u l=8.2u
+xca2_22 sum fb cap_cmim w=8.2u l=8.2u
+xca2_23 sum fb cap_cmim w=8.2u l=8.2u
+xca2_24 sum fb cap_cmim w=8.2u l=8.2u
+xca2_25 sum fb cap_cmim w=8.2u l=8.2u
+xca2_26 sum fb cap_cmim w=8.2u l=8.2u
+xca2_27 sum fb cap_cmim w=8.2u l=8.2u
+xca2_28 sum fb cap_cmim w=8.2u l=8.2u
+xca2_29 sum fb cap_cmim w=8.2u l=8.2u
+xca2_30 sum fb cap_cmim w=8.2u l=8.2u
+xca2_31 sum fb cap_cmim w=8.2u l=8.2u
+xca2_32 sum fb cap_cmim w=8.2u l=8.2u
 
 * switches, closed on g1 (reset) and g2 (transfer)
 xs1a vo g1 ainn vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unity gain, small for low charge injection
 xs1b sum g1 vrefc vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds sum at vrefc, same size as xs1a
 xs1c fb g1 vrefc vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties C_A2
-xs2 fb g2 vo vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ inside the loop, about 1 kohm at 1.25 V output and 3.0 V gate
+xs2 fb g2 vo vss sg13_hv_nmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ inside the loop, about 330 ohm at 1.25 V output, its pole well above 200 MHz with C_A2
 
 * charge-injection dummies
 * Each s1 switch leaves about 1 fC on its high-impedance side when it opens, some 1.5 mV at vo apiece. A shorted

@@ -1,30 +1,49 @@
-* cds_ota: two-stage Miller amplifier on sg13_hv, pMOS input
+* cds_ota: folded cascode on sg13_hv, pMOS input, compensated by its load
 
 .subckt cds_ota inp inn out ib vddhv vss
 
-* bias mirror, 10 uA reference
-xmb ib ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ Vsg about 1.2 V, L 2u for output resistance
+* reference from ib_cds
+xmb ib ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ diode for the tail and bias copies
 
-* tail, two copies for 20 uA
-xm5a tail ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ unit of the reference
-xm5b tail ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ unit of the reference
+* tail, six units
+xm5a tail ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xm5b tail ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xm5c tail ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xm5d tail ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xm5e tail ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xm5f tail ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * input pair
-xm1 d1 inn tail tail sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ weak inversion at 10 uA for gm, bulk on source to lower Vsg
-xm2 d2 inp tail tail sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ matches xm1
+xm1 f1 inp tail tail sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311u $ weak inversion, gm near 0.65 mS at 29 uA
+xm2 f2 inn tail tail sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311u $ matches xm1
 
-* first-stage load
-xm3 d1 d1 vss vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ Vgs about 0.75 V keeps the pair saturated at 0.41 V input
-xm4 d2 d1 vss vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xm3
+* fold sinks
+xm3 f1 vbn vss vss sg13_hv_nmos w=98u l=2u ng=7 as=19p ad=18.6p ps=104u pd=101u $ 36 uA at 0.2 V, wide for a low saturation voltage
+xm4 f2 vbn vss vss sg13_hv_nmos w=98u l=2u ng=7 as=19p ad=18.6p ps=104u pd=101u $ matches xm3
 
-* second stage, 30 uA
-xm6 out d2 vss vss sg13_hv_nmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ three times xm4, Vdsat under 0.2 V for 0.35 V output
-xm7a out ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ unit of the reference
-xm7b out ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ unit of the reference
-xm7c out ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ unit of the reference
+* nMOS cascodes
+xm11 n1 vcn f1 vss sg13_hv_nmos w=40u l=0.5u ng=2 as=7.6p ad=7.6p ps=42u pd=42u
+xm12 out vgb f2 vss sg13_hv_nmos w=40u l=0.5u ng=2 as=7.6p ad=7.6p ps=42u pd=42u
 
-* Miller compensation
-xrz d2 zc vss rppd w=0.5u l=20u b=0 $ about 11 kohm, above 1/gm6 to put the zero in the left half plane
-xcc zc out cap_cmim w=14u l=14u $ about 0.3 pF, less overshoot after the converter kick with 60 deg left
+* cascoded pMOS mirror
+xm7 p7 n1 vddhv vddhv sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, low gm for low noise
+xm8 p8 n1 vddhv vddhv sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm9 n1 n1 p7 vddhv sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm10 out n1 p8 vddhv sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* sink bias
+xmpn vbn ib vddhv vddhv sg13_hv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ quarter of the reference
+xmnc vbn vcn nb_low vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnd nb_low vbn vss vss sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ sink ratio sets the branch current
+
+* cascode bias
+xmpc vcn ib vddhv vddhv sg13_hv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmcd vcn vcn vss vss sg13_hv_nmos w=1u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* gain boost of the output cascode
+xmbp ls ib vddhv vddhv sg13_hv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmls vss f2 ls ls sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ lifts f2 by one Vsg
+xmbl vgb ib vddhv vddhv sg13_hv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmbn vgb ls vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ its Vgs less the follower's sets f2 near 0.2 V
 
 .ends cds_ota
