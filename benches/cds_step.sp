@@ -6,6 +6,8 @@
 .include ../ip/level_shift.sp
 .include pixel.sp
 
+* Until 30 ns before frame A the pixel, s1 and the converter sit in their reset states, so that every
+* node has a DC path and the operating point solves without ngspice's transient fallback.
 * Frames are 20 clocks of 50 ns: frame A (dark) starts at 200 ns, frame B (0.8 V swing) at 1200 ns
 * and frame C (overexposed) at 2200 ns.
 .param tclk=50n ta=200n tb=1200n tc=2200n
@@ -29,9 +31,11 @@ xrpln platen plnsrc 0 rsil w=0.5u l=14.3u b=0
 * bias block, its ib_ota into a copy of the residue OTA's reference diode
 xbias ib_ota ib_cds ib_col vdd vddhv 0 bias
 xmota ib_ota ib_ota vdd vdd sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
+.nodeset v(xbias.ngate)=0.41 v(xbias.pdiode)=0.69 v(xbias.sense)=0 v(xbias.enable)={vdd} v(xbias.degen)=0.12
++ v(xbias.cds_low)=0.38 v(xbias.col_gate)={vddhv-0.93} v(ib_cds)=2.1 v(ib_col)=0.94 v(ib_ota)=0.76
 
 * s1 (clocks 2 to 8) and s2 (clock 13 to the end of clock 0 of the next frame), 1.2 V logic
-vs1_src s1src 0 pwl(0 0
+vs1_src s1src 0 pwl(0 {vdd} {ta-10n} {vdd} {ta-9.8n} 0
 + {ta+2*tclk} 0 {ta+2*tclk+0.2n} {vdd} {ta+9*tclk} {vdd} {ta+9*tclk+0.2n} 0
 + {tb+2*tclk} 0 {tb+2*tclk+0.2n} {vdd} {tb+9*tclk} {vdd} {tb+9*tclk+0.2n} 0
 + {tc+2*tclk} 0 {tc+2*tclk+0.2n} {vdd} {tc+9*tclk} {vdd} {tc+9*tclk+0.2n} 0)
@@ -45,11 +49,11 @@ xls1 s1lv s1 s1b vdd vddhv 0 level_shift
 xls2 s2lv s2 s2b vdd vddhv 0 level_shift
 
 * pixel gates at vddhv: rst low in clock 1, tx high in clock 1 (photodiode reset) and clocks 9 to 10 (transfer)
-vrst_src rstsrc 0 pwl(0 {vddhv}
+vrst_src rstsrc 0 pwl(0 0 {ta-20n} 0 {ta-19.8n} {vddhv}
 + {ta+tclk} {vddhv} {ta+tclk+0.2n} 0 {ta+2*tclk-2n} 0 {ta+2*tclk-1.8n} {vddhv}
 + {tb+tclk} {vddhv} {tb+tclk+0.2n} 0 {tb+2*tclk-2n} 0 {tb+2*tclk-1.8n} {vddhv}
 + {tc+tclk} {vddhv} {tc+tclk+0.2n} 0 {tc+2*tclk-2n} 0 {tc+2*tclk-1.8n} {vddhv})
-vtx_src txsrc 0 pwl(0 0
+vtx_src txsrc 0 pwl(0 {vddhv} {ta-30n} {vddhv} {ta-29.8n} 0
 + {ta+tclk} 0 {ta+tclk+0.2n} {vddhv} {ta+2*tclk-10n} {vddhv} {ta+2*tclk-9.8n} 0
 + {ta+9*tclk+5n} 0 {ta+9*tclk+5.2n} {vddhv} {ta+11*tclk} {vddhv} {ta+11*tclk+0.2n} 0
 + {tb+tclk} 0 {tb+tclk+0.2n} {vddhv} {tb+2*tclk-10n} {vddhv} {tb+2*tclk-9.8n} 0
@@ -74,11 +78,11 @@ xcds pix vrefc s1 s2 vo ib_cds ib_col vdd vddhv 0 cds
 * their top plates tied to each other only. The bench holds the sample for 90 ns, past the converter's
 * own 35 ns, so that the settling figure has a settled end value.
 .param t_rst=1.5n t_rst_end=12n t_smp=13.5n t_smp_end=90n
-vrst_c_src rcsrc 0 pwl(0 0
+vrst_c_src rcsrc 0 pwl(0 {vdd} {ta-10n} {vdd} {ta-9.8n} 0
 + {ta+18*tclk+t_rst} 0 {ta+18*tclk+t_rst+0.2n} {vdd} {ta+18*tclk+t_rst_end} {vdd} {ta+18*tclk+t_rst_end+0.2n} 0
 + {tb+18*tclk+t_rst} 0 {tb+18*tclk+t_rst+0.2n} {vdd} {tb+18*tclk+t_rst_end} {vdd} {tb+18*tclk+t_rst_end+0.2n} 0
 + {tc+18*tclk+t_rst} 0 {tc+18*tclk+t_rst+0.2n} {vdd} {tc+18*tclk+t_rst_end} {vdd} {tc+18*tclk+t_rst_end+0.2n} 0)
-vrstb_c_src rcbsrc 0 pwl(0 {vdd}
+vrstb_c_src rcbsrc 0 pwl(0 0 {ta-10n} 0 {ta-9.8n} {vdd}
 + {ta+18*tclk+t_rst} {vdd} {ta+18*tclk+t_rst+0.2n} 0 {ta+18*tclk+t_rst_end} 0 {ta+18*tclk+t_rst_end+0.2n} {vdd}
 + {tb+18*tclk+t_rst} {vdd} {tb+18*tclk+t_rst+0.2n} 0 {tb+18*tclk+t_rst_end} 0 {tb+18*tclk+t_rst_end+0.2n} {vdd}
 + {tc+18*tclk+t_rst} {vdd} {tc+18*tclk+t_rst+0.2n} 0 {tc+18*tclk+t_rst_end} 0 {tc+18*tclk+t_rst_end+0.2n} {vdd})
