@@ -6,8 +6,9 @@
 .include ../ip/level_shift.sp
 .include pixel.sp
 
-* Until 30 ns before frame A the pixel, s1 and the converter sit in their reset states, so that every
-* node has a DC path and the operating point solves without ngspice's transient fallback.
+* Until 10 ns before frame A the pixel's fd, s1 and the converter sit in their reset states, so that
+* every node has a DC path and the operating point solves without ngspice's transient fallback. The
+* photodiode starts below its reset level, because the transfer gate's reset can only pull it up.
 * Frames are 20 clocks of 50 ns: frame A (dark) starts at 200 ns, frame B (0.8 V swing) at 1200 ns
 * and frame C (overexposed) at 2200 ns.
 .param tclk=50n ta=200n tb=1200n tc=2200n
@@ -53,7 +54,7 @@ vrst_src rstsrc 0 pwl(0 0 {ta-20n} 0 {ta-19.8n} {vddhv}
 + {ta+tclk} {vddhv} {ta+tclk+0.2n} 0 {ta+2*tclk-2n} 0 {ta+2*tclk-1.8n} {vddhv}
 + {tb+tclk} {vddhv} {tb+tclk+0.2n} 0 {tb+2*tclk-2n} 0 {tb+2*tclk-1.8n} {vddhv}
 + {tc+tclk} {vddhv} {tc+tclk+0.2n} 0 {tc+2*tclk-2n} 0 {tc+2*tclk-1.8n} {vddhv})
-vtx_src txsrc 0 pwl(0 {vddhv} {ta-30n} {vddhv} {ta-29.8n} 0
+vtx_src txsrc 0 pwl(0 0
 + {ta+tclk} 0 {ta+tclk+0.2n} {vddhv} {ta+2*tclk-10n} {vddhv} {ta+2*tclk-9.8n} 0
 + {ta+9*tclk+5n} 0 {ta+9*tclk+5.2n} {vddhv} {ta+11*tclk} {vddhv} {ta+11*tclk+0.2n} 0
 + {tb+tclk} 0 {tb+tclk+0.2n} {vddhv} {tb+2*tclk-10n} {vddhv} {tb+2*tclk-9.8n} 0
@@ -71,6 +72,7 @@ iph pd 0 pwl(0 0 {tb+2*tclk} 0 {tb+2*tclk+1n} 38n {tb+9*tclk} 38n {tb+9*tclk+1n}
 + {tc+2*tclk} 0 {tc+2*tclk+1n} 60n {tc+9*tclk} 60n {tc+9*tclk+1n} 0)
 
 xpix pix pd rst tx sel vddhv 0 pixel
+.ic v(pd)=1.5
 xcds pix vrefc s1 s2 vo ib_cds ib_col vdd vddhv 0 cds
 
 * converter input step at gain two, as in mdac: in clock 18 a reset sub-phase (bottom plates on
