@@ -97,14 +97,13 @@ xmcl1 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xmcl2 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second unit
 
 * output clamp
-* The sensor compares vo with a replica of itself at vdd and a 1:30 mirror sinks the output
-* stage's pull-up. Keep both in weak inversion, because a strongly inverted sensor softens the knee.
-xmcs crep ib_col vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ replica current, well under 1 uA
-xmcr crep crep vdd vdd sg13_hv_pmos w=60u l=0.45u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ deep weak inversion
-xccr crep vdd cap_cmim w=15u l=15u $ holds the replica gate when vo jumps through the sensor's gate overlap
-xmcx kd crep vo vo sg13_hv_pmos w=30u l=0.45u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ sensor, half the replica, stays in weak inversion at the knee
-xmkd kd kd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror input, short for a fast knee
-xmks vo kd vss vss sg13_hv_nmos w=30u l=0.45u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ 30 times xmkd, takes the 30 uA pull-up under vdd + 0.1 V
+* The sensor sinks vo straight to vss, because a mirror between them was too slow for the open-loop
+* edge after the transfer. Its current rises e-fold per 30 to 40 mV above vdd, so it takes the
+* amplifier's whole pull-up by vdd + 0.1 V and only part of it at vdd + 0.05 V.
+xmcs crep ib_col vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ quarter of xmcd, 2.5 uA
+xmcr crep crep vdd vdd sg13_hv_pmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ replica at vdd, weak inversion
+xccr crep vdd cap_cmim w=32u l=32u $ about 1.5 pF, ten times the sensor gate, so a vo step barely moves crep
+xmcx vss crep vo vo sg13_hv_pmos w=64u l=0.45u ng=1 as=21.8p ad=21.8p ps=128.7u pd=128.7u $ 3.2 times the replica, 8 uA at vo = vdd
 
 * power-good on vdd
 xmpu pgraw vss vddhv vddhv sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up, under 1 uA
@@ -113,7 +112,7 @@ xmg1p pg pgraw vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2
 xmg1n pg pgraw vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmg2p pgb pg vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmg2n pgb pg vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmvo vo pgb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks the 30 uA output stage with vo under 50 mV
+xmvo vo pgb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks the amplifier's pull-up, up to 60 uA, with vo under 50 mV
 
 * switch gates, g = s and pg
 xmi1p s1b s1 vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
