@@ -101,10 +101,12 @@ xd1c fb vddhv fb 0 sg13_hv_nmos w=0.25u l=0.45u ng=1 as=0.085p ad=0.085p ps=1.18
 xmcd ib_col ib_col 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcl1 pix ib_col 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcl2 pix ib_col 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmcs crep ib_col 0 0 sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcs crep ib_col 0 0 sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmcr crep crep vdd vdd sg13_hv_pmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xccr crep vdd cap_cmim w=32u l=32u
-xmcx 0 crep vo vo sg13_hv_pmos w=64u l=0.45u ng=1 as=21.8p ad=21.8p ps=128.7u pd=128.7u
+xccr crep vdd cap_cmim w=26u l=26u
+xmcx kd crep vo vo sg13_hv_pmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmcq kd ib_col 0 0 sg13_hv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+xmks vo kd 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmvo vo 0 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcwsum sum 0 cparasitic c=20f
 xcwvo vo 0 cparasitic c=50f

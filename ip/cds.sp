@@ -76,7 +76,7 @@ xca2_30 sum fb cap_cmim w=8.2u l=8.2u
 xca2_31 sum fb cap_cmim w=8.2u l=8.2u
 xca2_32 sum fb cap_cmim w=8.2u l=8.2u
 
-* switches, closed on g1 (reset) and g2 (transfer)
+* switches, closed on g1 (reset) and g2 (transfer and hold)
 xs1a vo g1 ainn vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unity gain, small for low charge injection
 xs1b sum g1 vrefc vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds sum at vrefc, same size as xs1a
 xs1c fb g1 vrefc vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties C_A2
@@ -97,13 +97,15 @@ xmcl1 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xmcl2 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second unit
 
 * output clamp
-* The sensor sinks vo straight to vss, because a mirror between them was too slow for the open-loop
-* edge after the transfer. Its current rises e-fold per 30 to 40 mV above vdd, so it takes the
-* amplifier's whole pull-up by vdd + 0.1 V and only part of it at vdd + 0.05 V.
-xmcs crep ib_col vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ quarter of xmcd, 2.5 uA
-xmcr crep crep vdd vdd sg13_hv_pmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ replica at vdd, weak inversion
-xccr crep vdd cap_cmim w=32u l=32u $ about 1.5 pF, ten times the sensor gate, so a vo step barely moves crep
-xmcx vss crep vo vo sg13_hv_pmos w=64u l=0.45u ng=1 as=21.8p ad=21.8p ps=128.7u pd=128.7u $ 3.2 times the replica, 8 uA at vo = vdd
+* The sensor's current is compared with five times the replica's, so kd switches within a few mV of a knee
+* near vdd + 65 mV (-20 C) to vdd + 90 mV (85 C), and the pull-down is fully off below it. A clamp that
+* conducts at the top of the range loads vo and costs the amplifier its gain there.
+xmcs crep ib_col vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ replica current, 0.6 uA
+xmcr crep crep vdd vdd sg13_hv_pmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ weak inversion
+xccr crep vdd cap_cmim w=26u l=26u $ about 1 pF, thirty times the sensor gate, so a vo step barely moves crep
+xmcx kd crep vo vo sg13_hv_pmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matches the replica
+xmcq kd ib_col vss vss sg13_hv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ 3.1 uA, five times the replica
+xmks vo kd vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ takes the amplifier's whole pull-up, up to 60 uA
 
 * power-good on vdd
 xmpu pgraw vss vddhv vddhv sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up, under 1 uA
@@ -114,19 +116,46 @@ xmg2p pgb pg vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.6
 xmg2n pgb pg vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmvo vo pgb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks the amplifier's pull-up, up to 60 uA, with vo under 50 mV
 
-* switch gates, g = s and pg
-xmi1p s1b s1 vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmi1n s1b s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn1pa n1 s1b vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn1pb g1 pgb n1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn1na g1 s1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* switch gates
+* The amplifier is never left open-loop: S2 closes when s1 falls and opens when s2 falls, and S1 is closed
+* whenever S2 is open. A gap between them ran vo into the clamp, and S2 closing on a railed vo kicked the column
+* line for 200 ns. g1 and g2 each take the other, so they never overlap, and pg holds both open.
+
+* hold: set by s1, cleared by s2
+xmlqp1 lq1 s2 vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlqp2 hold holdb lq1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlqn1 hold s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmlqn2 hold holdb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmlbp1 lb1 s1 vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlbp2 holdb hold lb1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlbn1 holdb s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmlbn2 holdb hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* transfer = (hold or s2) and not s1
+xmhp1 hs1 hold vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhp2 hsb s2 hs1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhn1 hsb hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmhn2 hsb s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmxp1 xs1 s1 vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmxp2 xfer hsb xs1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmxn1 xfer s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmxn2 xfer hsb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmxip xferb xfer vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxin xferb xfer vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* g1 = not transfer, g2 = transfer, both with pg
+xmn1pa n1a xfer vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn1pb n1b pgb n1a vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn1pc g1 g2 n1b vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn1na g1 xfer vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn1nb g1 pgb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmi2p s2b s2 vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmi2n s2b s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn2pa n2 s2b vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2pb g2 pgb n2 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2na g2 s2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn1nc g1 g2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn2pa n2a xferb vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2pb n2b pgb n2a vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2pc g2 g1 n2b vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2na g2 xferb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn2nb g2 pgb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn2nc g2 g1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire loads
 xcwpix pix vss cparasitic c=1p $ column line
