@@ -30,10 +30,15 @@ vpln_src plnsrc 0 {plate_n}
 xrpln platen plnsrc 0 rsil w=0.5u l=14.3u b=0
 
 * bias block, its ib_ota into a copy of the residue OTA's reference diode
+* Nodesets on the start-up latch, the amplifier and the switch logic let the operating point solve at ss_cold.
 xbias ib_ota ib_cds ib_col vdd vddhv 0 bias
 xmota ib_ota ib_ota vdd vdd sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 .nodeset v(xbias.ngate)=0.41 v(xbias.pdiode)=0.69 v(xbias.sense)=0 v(xbias.enable)={vdd} v(xbias.degen)=0.12
 + v(xbias.cds_low)=0.38 v(xbias.col_gate)={vddhv-0.93} v(ib_cds)=2.1 v(ib_col)=0.94 v(ib_ota)=0.76
+.nodeset v(xcds.xamp.tail)=1.0 v(xcds.xamp.f1)=0.2 v(xcds.xamp.f2)=0.2 v(xcds.xamp.n1)=1.3 v(xcds.xamp.p7)=2.3 v(xcds.xamp.p8)=2.3 v(xcds.xamp.vbn)=0.75
++ v(xcds.xamp.vcn)=0.9 v(xcds.xamp.nb_low)=0.14 v(xcds.xamp.ls)=0.93 v(xcds.xamp.vgb)=0.93
+.nodeset v(vo)=0.4125 v(xcds.ainn)=0.4125 v(xcds.sum)=0.4125 v(xcds.fb)=0.4125
++ v(xcds.hold)={vddhv} v(xcds.holdb)=0 v(xcds.xfer)=0 v(xcds.xferb)={vddhv} v(xcds.g1)={vddhv} v(xcds.g2)=0 v(xcds.g1b)=0
 
 * s1 (clocks 2 to 8) and s2 (clock 13 to the end of clock 0 of the next frame), 1.2 V logic
 vs1_src s1src 0 pwl(0 {vdd} {ta-10n} {vdd} {ta-9.8n} 0
