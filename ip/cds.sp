@@ -97,15 +97,18 @@ xmcl1 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xmcl2 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second unit
 
 * output clamp
-* The sensor's current is compared with five times the replica's, so kd switches within a few mV of a knee
-* near vdd + 65 mV (-20 C) to vdd + 90 mV (85 C), and the pull-down is fully off below it. A clamp that
-* conducts at the top of the range loads vo and costs the amplifier its gain there.
-xmcs crep ib_col vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ replica current, 0.6 uA
-xmcr crep crep vdd vdd sg13_hv_pmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ weak inversion
-xccr crep vdd cap_cmim w=26u l=26u $ about 1 pF, thirty times the sensor gate, so a vo step barely moves crep
-xmcx kd crep vo vo sg13_hv_pmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matches the replica
-xmcq kd ib_col vss vss sg13_hv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ 3.1 uA, five times the replica
-xmks vo kd vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ takes the amplifier's whole pull-up, up to 60 uA
+* vo drives only the sensor's gate, because any current drawn from vo near the top of the range costs the
+* amplifier its gain there. The sensor sits on the source of a replica follower from vdd. Twice its current
+* goes to kd, where a fixed sink takes the first 1 uA and a 1:40 mirror the rest, so the pull-down is fully
+* off below a knee near vdd + 60 mV (-20 C) to vdd + 85 mV (85 C).
+xmcs crep ib_col vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA under the replica
+xmcr vdd vdd crep vss sg13_hv_nmos w=140u l=0.45u ng=7 as=25.9p ad=26.6p ps=185.4u pd=142.7u $ follower from vdd, deep weak inversion
+xmcx kp vo crep vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sensor, a seventieth of the replica, weak inversion at the knee
+xmkp kp kp vddhv vddhv sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmkm kd kp vddhv vddhv sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the sensor current into kd
+xmcq kd ib_col vss vss sg13_hv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 1 uA, sets the knee
+xmkd kd kd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ takes what exceeds the sink, keeps kd low-impedance so the clamp loop stays first-order
+xmks vo kd vss vss sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 40 times xmkd, takes the amplifier's whole pull-up, up to 60 uA
 
 * power-good on vdd
 xmpu pgraw vss vddhv vddhv sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up, under 1 uA
