@@ -55,16 +55,18 @@ xls1 s1lv s1 s1b vdd vddhv 0 level_shift
 xls2 s2lv s2 s2b vdd vddhv 0 level_shift
 
 * pixel gates at vddhv: rst low in clock 1, tx high in clock 1 (photodiode reset) and clocks 9 to 10 (transfer)
+* The clock-1 reset starts 5 ns into the clock, after s2 has fallen and S1 holds the amplifier, as a row
+* driver would; on the same edge it raced the level shifter and kicked vo while S2 was still closed.
 vrst_src rstsrc 0 pwl(0 0 {ta-20n} 0 {ta-19.8n} {vddhv}
-+ {ta+tclk} {vddhv} {ta+tclk+0.2n} 0 {ta+2*tclk-2n} 0 {ta+2*tclk-1.8n} {vddhv}
-+ {tb+tclk} {vddhv} {tb+tclk+0.2n} 0 {tb+2*tclk-2n} 0 {tb+2*tclk-1.8n} {vddhv}
-+ {tc+tclk} {vddhv} {tc+tclk+0.2n} 0 {tc+2*tclk-2n} 0 {tc+2*tclk-1.8n} {vddhv})
++ {ta+tclk+5n} {vddhv} {ta+tclk+5.2n} 0 {ta+2*tclk-2n} 0 {ta+2*tclk-1.8n} {vddhv}
++ {tb+tclk+5n} {vddhv} {tb+tclk+5.2n} 0 {tb+2*tclk-2n} 0 {tb+2*tclk-1.8n} {vddhv}
++ {tc+tclk+5n} {vddhv} {tc+tclk+5.2n} 0 {tc+2*tclk-2n} 0 {tc+2*tclk-1.8n} {vddhv})
 vtx_src txsrc 0 pwl(0 0
-+ {ta+tclk} 0 {ta+tclk+0.2n} {vddhv} {ta+2*tclk-10n} {vddhv} {ta+2*tclk-9.8n} 0
++ {ta+tclk+5n} 0 {ta+tclk+5.2n} {vddhv} {ta+2*tclk-10n} {vddhv} {ta+2*tclk-9.8n} 0
 + {ta+9*tclk+5n} 0 {ta+9*tclk+5.2n} {vddhv} {ta+11*tclk} {vddhv} {ta+11*tclk+0.2n} 0
-+ {tb+tclk} 0 {tb+tclk+0.2n} {vddhv} {tb+2*tclk-10n} {vddhv} {tb+2*tclk-9.8n} 0
++ {tb+tclk+5n} 0 {tb+tclk+5.2n} {vddhv} {tb+2*tclk-10n} {vddhv} {tb+2*tclk-9.8n} 0
 + {tb+9*tclk+5n} 0 {tb+9*tclk+5.2n} {vddhv} {tb+11*tclk} {vddhv} {tb+11*tclk+0.2n} 0
-+ {tc+tclk} 0 {tc+tclk+0.2n} {vddhv} {tc+2*tclk-10n} {vddhv} {tc+2*tclk-9.8n} 0
++ {tc+tclk+5n} 0 {tc+tclk+5.2n} {vddhv} {tc+2*tclk-10n} {vddhv} {tc+2*tclk-9.8n} 0
 + {tc+9*tclk+5n} 0 {tc+9*tclk+5.2n} {vddhv} {tc+11*tclk} {vddhv} {tc+11*tclk+0.2n} 0)
 vsel_src selsrc 0 {vddhv}
 xrrst rst rstsrc 0 rsil w=0.5u l=14.3u b=0
