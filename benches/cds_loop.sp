@@ -5,6 +5,9 @@
 
 .param vac=1 iac=0 vset=0.8
 
+* The operating point needs more Newton steps than the default 100 at some corners.
+.options itl1=1000 itl2=200
+
 vdd vdd 0 {vdd}
 vhv vddhv 0 {vddhv}
 
@@ -128,22 +131,22 @@ xc1n bn tn cap_cmim w=12.9u l=12.9u
 xc2n bn tn cap_cmim w=12.9u l=12.9u
 xsnn vrefa vdd bn 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsnp vrefa 0 bn vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-rbtp tp vcm 1e10
+rbtp tp vcm 1e9
 
 * Tian probe between the amplifier output and the rest of the loop
 vprb vo ao dc 0 ac {vac}
 iprb 0 vo dc 0 ac {iac}
 
 * The summing node and the amplifier input float at DC in S2, so they are biased through
-* 10 Gohm: ainn from a servo that puts the output at 0.8 V, sum from vrefc. At 1 Tohm the operating
-* point does not converge with the clamp in place.
-rbsum sum vrefc 1e10
+* 1 Gohm: ainn from a servo that puts the output at 0.8 V, sum from vrefc. At 1 Tohm the operating
+* point does not converge at every corner with the clamp in place.
+rbsum sum vrefc 1e9
 esrv srv 0 vol='v(vrefc) + v(vo) - 0.8'
-rbinn ainn srv 1e10
+rbinn ainn srv 1e9
 * The bias block's start-up latch and the clamp mirror defeat gmin and source stepping, so every
 * internal node starts near its solution.
 .nodeset v(vo)=0.8 v(ao)=0.8 v(ainn)=0.4125 v(sum)=0.4125 v(fb)=0.8 v(tp)=0.6 v(tn)=0.6
-.nodeset v(ib_cds)=2.1 v(ib_col)=0.94 v(ib_ota)=0.76 v(ib_cdsg)=2.1 v(ib_colg)=0.94 v(ib_otag)=0.76 v(gout)=0.8 v(ginn)=0.4125
+.nodeset v(ib_cds)=2.1 v(ib_col)=0.94 v(ib_ota)=0.76 v(ib_cdsg)=2.1 v(ib_colg)=0.94 v(ib_otag)=0.76 v(gout)={vset} v(ginn)=0.4125
 .nodeset v(xamp.tail)=1.0 v(xamp.f1)=0.2 v(xamp.f2)=0.22 v(xamp.n1)=1.5 v(xamp.p7)=2.56 v(xamp.p8)=2.56
 + v(xamp.vbn)=0.72 v(xamp.vcn)=0.88 v(xamp.nb_low)=0.14 v(xamp.ls)=0.93 v(xamp.vgb)=0.93
 .nodeset v(xgain.tail)=1.0 v(xgain.f1)=0.2 v(xgain.f2)=0.22 v(xgain.n1)=1.5 v(xgain.p7)=2.56 v(xgain.p8)=2.56
