@@ -14,11 +14,11 @@ xm5e tail ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u p
 xm5f tail ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * input pair
-xm1 f1 inp tail tail sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311u $ weak inversion, gm near 0.65 mS at 29 uA
+xm1 f1 inp tail tail sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311u $ near weak inversion, gm about 0.58 mS at 29 uA (tt)
 xm2 f2 inn tail tail sg13_hv_pmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311u $ matches xm1
 
 * fold sinks
-xm3 f1 vbn vss vss sg13_hv_nmos w=98u l=2u ng=7 as=19p ad=18.6p ps=104u pd=101u $ 36 uA at 0.2 V, wide for a low saturation voltage
+xm3 f1 vbn vss vss sg13_hv_nmos w=98u l=2u ng=7 as=19p ad=18.6p ps=104u pd=101u $ 37 uA at 0.2 V (tt), wide for a low saturation voltage
 xm4 f2 vbn vss vss sg13_hv_nmos w=98u l=2u ng=7 as=19p ad=18.6p ps=104u pd=101u $ matches xm3
 
 * nMOS cascodes
@@ -38,7 +38,7 @@ xmnd nb_low vbn vss vss sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u 
 
 * cascode bias
 xmpc vcn ib vddhv vddhv sg13_hv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmcd vcn vcn vss vss sg13_hv_nmos w=1u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmcd vcn vcn vss vss sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long diode, puts f1 near 0.2 V
 
 * gain boost of the output cascode
 xmbp ls ib vddhv vddhv sg13_hv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
