@@ -6,81 +6,81 @@
 xamp vrefc ainn vo ib_cds vddhv vss cds_ota
 
 * offset capacitor between summing node and amplifier input
-xca0 ainn sum cap_cmim w=26u l=26u $ about 1 pF, ten times the input pair gate so the loop loses under 10%
+xca0 ainn sum cap_cmim w=44u l=44u $ about 2.9 pF, ten times the input pair gate so the loop loses under 10%
 
-* input capacitor, 31 units of 24 fF
-xca1_1 sum pix cap_cmim w=4u l=4u
-xca1_2 sum pix cap_cmim w=4u l=4u
-xca1_3 sum pix cap_cmim w=4u l=4u
-xca1_4 sum pix cap_cmim w=4u l=4u
-xca1_5 sum pix cap_cmim w=4u l=4u
-xca1_6 sum pix cap_cmim w=4u l=4u
-xca1_7 sum pix cap_cmim w=4u l=4u
-xca1_8 sum pix cap_cmim w=4u l=4u
-xca1_9 sum pix cap_cmim w=4u l=4u
-xca1_10 sum pix cap_cmim w=4u l=4u
-xca1_11 sum pix cap_cmim w=4u l=4u
-xca1_12 sum pix cap_cmim w=4u l=4u
-xca1_13 sum pix cap_cmim w=4u l=4u
-xca1_14 sum pix cap_cmim w=4u l=4u
-xca1_15 sum pix cap_cmim w=4u l=4u
-xca1_16 sum pix cap_cmim w=4u l=4u
-xca1_17 sum pix cap_cmim w=4u l=4u
-xca1_18 sum pix cap_cmim w=4u l=4u
-xca1_19 sum pix cap_cmim w=4u l=4u
-xca1_20 sum pix cap_cmim w=4u l=4u
-xca1_21 sum pix cap_cmim w=4u l=4u
-xca1_22 sum pix cap_cmim w=4u l=4u
-xca1_23 sum pix cap_cmim w=4u l=4u
-xca1_24 sum pix cap_cmim w=4u l=4u
-xca1_25 sum pix cap_cmim w=4u l=4u
-xca1_26 sum pix cap_cmim w=4u l=4u
-xca1_27 sum pix cap_cmim w=4u l=4u
-xca1_28 sum pix cap_cmim w=4u l=4u
-xca1_29 sum pix cap_cmim w=4u l=4u
-xca1_30 sum pix cap_cmim w=4u l=4u
-xca1_31 sum pix cap_cmim w=4u l=4u
+* input capacitor, 31 units of 101 fF
+xca1_1 sum pix cap_cmim w=8.2u l=8.2u $ 3.1 pF in all for 60 uV of kT/C at 85 C
+xca1_2 sum pix cap_cmim w=8.2u l=8.2u
+xca1_3 sum pix cap_cmim w=8.2u l=8.2u
+xca1_4 sum pix cap_cmim w=8.2u l=8.2u
+xca1_5 sum pix cap_cmim w=8.2u l=8.2u
+xca1_6 sum pix cap_cmim w=8.2u l=8.2u
+xca1_7 sum pix cap_cmim w=8.2u l=8.2u
+xca1_8 sum pix cap_cmim w=8.2u l=8.2u
+xca1_9 sum pix cap_cmim w=8.2u l=8.2u
+xca1_10 sum pix cap_cmim w=8.2u l=8.2u
+xca1_11 sum pix cap_cmim w=8.2u l=8.2u
+xca1_12 sum pix cap_cmim w=8.2u l=8.2u
+xca1_13 sum pix cap_cmim w=8.2u l=8.2u
+xca1_14 sum pix cap_cmim w=8.2u l=8.2u
+xca1_15 sum pix cap_cmim w=8.2u l=8.2u
+xca1_16 sum pix cap_cmim w=8.2u l=8.2u
+xca1_17 sum pix cap_cmim w=8.2u l=8.2u
+xca1_18 sum pix cap_cmim w=8.2u l=8.2u
+xca1_19 sum pix cap_cmim w=8.2u l=8.2u
+xca1_20 sum pix cap_cmim w=8.2u l=8.2u
+xca1_21 sum pix cap_cmim w=8.2u l=8.2u
+xca1_22 sum pix cap_cmim w=8.2u l=8.2u
+xca1_23 sum pix cap_cmim w=8.2u l=8.2u
+xca1_24 sum pix cap_cmim w=8.2u l=8.2u
+xca1_25 sum pix cap_cmim w=8.2u l=8.2u
+xca1_26 sum pix cap_cmim w=8.2u l=8.2u
+xca1_27 sum pix cap_cmim w=8.2u l=8.2u
+xca1_28 sum pix cap_cmim w=8.2u l=8.2u
+xca1_29 sum pix cap_cmim w=8.2u l=8.2u
+xca1_30 sum pix cap_cmim w=8.2u l=8.2u
+xca1_31 sum pix cap_cmim w=8.2u l=8.2u
 
 * feedback capacitor, 32 units
 * Every array has sum on its top plate, so the bottom-plate parasitic stays off the summing node.
-xca2_1 sum fb cap_cmim w=4u l=4u
-xca2_2 sum fb cap_cmim w=4u l=4u
-xca2_3 sum fb cap_cmim w=4u l=4u
-xca2_4 sum fb cap_cmim w=4u l=4u
-xca2_5 sum fb cap_cmim w=4u l=4u
-xca2_6 sum fb cap_cmim w=4u l=4u
-xca2_7 sum fb cap_cmim w=4u l=4u
-xca2_8 sum fb cap_cmim w=4u l=4u
-xca2_9 sum fb cap_cmim w=4u l=4u
-xca2_10 sum fb cap_cmim w=4u l=4u
-xca2_11 sum fb cap_cmim w=4u l=4u
-xca2_12 sum fb cap_cmim w=4u l=4u
-xca2_13 sum fb cap_cmim w=4u l=4u
-xca2_14 sum fb cap_cmim w=4u l=4u
-xca2_15 sum fb cap_cmim w=4u l=4u
-xca2_16 sum fb cap_cmim w=4u l=4u
-xca2_17 sum fb cap_cmim w=4u l=4u
-xca2_18 sum fb cap_cmim w=4u l=4u
-xca2_19 sum fb cap_cmim w=4u l=4u
-xca2_20 sum fb cap_cmim w=4u l=4u
-xca2_21 sum fb cap_cmim w=4u l=4u
-xca2_22 sum fb cap_cmim w=4u l=4u
-xca2_23 sum fb cap_cmim w=4u l=4u
-xca2_24 sum fb cap_cmim w=4u l=4u
-xca2_25 sum fb cap_cmim w=4u l=4u
-xca2_26 sum fb cap_cmim w=4u l=4u
-xca2_27 sum fb cap_cmim w=4u l=4u
-xca2_28 sum fb cap_cmim w=4u l=4u
-xca2_29 sum fb cap_cmim w=4u l=4u
-xca2_30 sum fb cap_cmim w=4u l=4u
-xca2_31 sum fb cap_cmim w=4u l=4u
-xca2_32 sum fb cap_cmim w=4u l=4u
+xca2_1 sum fb cap_cmim w=8.2u l=8.2u
+xca2_2 sum fb cap_cmim w=8.2u l=8.2u
+xca2_3 sum fb cap_cmim w=8.2u l=8.2u
+xca2_4 sum fb cap_cmim w=8.2u l=8.2u
+xca2_5 sum fb cap_cmim w=8.2u l=8.2u
+xca2_6 sum fb cap_cmim w=8.2u l=8.2u
+xca2_7 sum fb cap_cmim w=8.2u l=8.2u
+xca2_8 sum fb cap_cmim w=8.2u l=8.2u
+xca2_9 sum fb cap_cmim w=8.2u l=8.2u
+xca2_10 sum fb cap_cmim w=8.2u l=8.2u
+xca2_11 sum fb cap_cmim w=8.2u l=8.2u
+xca2_12 sum fb cap_cmim w=8.2u l=8.2u
+xca2_13 sum fb cap_cmim w=8.2u l=8.2u
+xca2_14 sum fb cap_cmim w=8.2u l=8.2u
+xca2_15 sum fb cap_cmim w=8.2u l=8.2u
+xca2_16 sum fb cap_cmim w=8.2u l=8.2u
+xca2_17 sum fb cap_cmim w=8.2u l=8.2u
+xca2_18 sum fb cap_cmim w=8.2u l=8.2u
+xca2_19 sum fb cap_cmim w=8.2u l=8.2u
+xca2_20 sum fb cap_cmim w=8.2u l=8.2u
+xca2_21 sum fb cap_cmim w=8.2u l=8.2u
+xca2_22 sum fb cap_cmim w=8.2u l=8.2u
+xca2_23 sum fb cap_cmim w=8.2u l=8.2u
+xca2_24 sum fb cap_cmim w=8.2u l=8.2u
+xca2_25 sum fb cap_cmim w=8.2u l=8.2u
+xca2_26 sum fb cap_cmim w=8.2u l=8.2u
+xca2_27 sum fb cap_cmim w=8.2u l=8.2u
+xca2_28 sum fb cap_cmim w=8.2u l=8.2u
+xca2_29 sum fb cap_cmim w=8.2u l=8.2u
+xca2_30 sum fb cap_cmim w=8.2u l=8.2u
+xca2_31 sum fb cap_cmim w=8.2u l=8.2u
+xca2_32 sum fb cap_cmim w=8.2u l=8.2u
 
-* switches, closed on g1 (reset) and g2 (transfer)
+* switches, closed on g1 (reset) and g2 (transfer and hold)
 xs1a vo g1 ainn vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unity gain, small for low charge injection
 xs1b sum g1 vrefc vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds sum at vrefc, same size as xs1a
 xs1c fb g1 vrefc vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties C_A2
-xs2 fb g2 vo vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ inside the loop, about 1 kohm at 1.25 V output and 3.0 V gate
+xs2 fb g2 vo vss sg13_hv_nmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ inside the loop, about 330 ohm at 1.25 V output, its pole well above 200 MHz with C_A2
 
 * charge-injection dummies
 * Each s1 switch leaves about 1 fC on its high-impedance side when it opens, some 1.5 mV at vo apiece. A shorted
@@ -97,14 +97,18 @@ xmcl1 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xmcl2 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second unit
 
 * output clamp
-* The sensor compares vo with a replica of itself at vdd and a 1:30 mirror sinks the output
-* stage's pull-up. Keep both in weak inversion, because a strongly inverted sensor softens the knee.
-xmcs crep ib_col vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ replica current, well under 1 uA
-xmcr crep crep vdd vdd sg13_hv_pmos w=60u l=0.45u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ deep weak inversion
-xccr crep vdd cap_cmim w=15u l=15u $ holds the replica gate when vo jumps through the sensor's gate overlap
-xmcx kd crep vo vo sg13_hv_pmos w=30u l=0.45u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ sensor, half the replica, stays in weak inversion at the knee
-xmkd kd kd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror input, short for a fast knee
-xmks vo kd vss vss sg13_hv_nmos w=30u l=0.45u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ 30 times xmkd, takes the 30 uA pull-up under vdd + 0.1 V
+* vo drives only the sensor's gate, because any current drawn from vo near the top of the range costs the
+* amplifier its gain there. The sensor sits on the source of a replica follower from vdd. Twice its current
+* goes to kd, where a fixed sink takes the first 1 uA and a 1:40 mirror the rest, so the pull-down is fully
+* off below a knee near vdd + 60 mV (-20 C) to vdd + 85 mV (85 C).
+xmcs crep ib_col vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA under the replica
+xmcr vdd vdd crep vss sg13_hv_nmos w=140u l=0.45u ng=7 as=25.9p ad=26.6p ps=185.4u pd=142.7u $ follower from vdd, deep weak inversion
+xmcx kp vo crep vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sensor, a seventieth of the replica, weak inversion at the knee
+xmkp kp kp vddhv vddhv sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmkm kd kp vddhv vddhv sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the sensor current into kd
+xmcq kd ib_col vss vss sg13_hv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 1 uA, sets the knee
+xmkd kd kd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ takes what exceeds the sink, keeps kd low-impedance so the clamp loop stays first-order
+xmks vo kd vss vss sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 40 times xmkd, takes the amplifier's whole pull-up, up to 60 uA
 
 * power-good on vdd
 xmpu pgraw vss vddhv vddhv sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up, under 1 uA
@@ -113,21 +117,48 @@ xmg1p pg pgraw vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2
 xmg1n pg pgraw vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmg2p pgb pg vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmg2n pgb pg vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmvo vo pgb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks the 30 uA output stage with vo under 50 mV
+xmvo vo pgb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks the amplifier's pull-up, up to 60 uA, with vo under 50 mV
 
-* switch gates, g = s and pg
-xmi1p s1b s1 vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmi1n s1b s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn1pa n1 s1b vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn1pb g1 pgb n1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn1na g1 s1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* switch gates
+* The amplifier is never left open-loop: S2 closes when s1 falls and opens when s2 falls, and S1 is closed
+* whenever S2 is open. A gap between them ran vo into the clamp, and S2 closing on a railed vo kicked the column
+* line for 200 ns. g1 and g2 each take the other, so they never overlap, and pg holds both open.
+
+* hold: set by s1, cleared by s2
+xmlqp1 lq1 s2 vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlqp2 hold holdb lq1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlqn1 hold s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmlqn2 hold holdb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmlbp1 lb1 s1 vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlbp2 holdb hold lb1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlbn1 holdb s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmlbn2 holdb hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* transfer = (hold or s2) and not s1
+xmhp1 hs1 hold vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhp2 hsb s2 hs1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhn1 hsb hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmhn2 hsb s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmxp1 xs1 s1 vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmxp2 xfer hsb xs1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmxn1 xfer s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmxn2 xfer hsb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmxip xferb xfer vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxin xferb xfer vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* g1 = not transfer, g2 = transfer, both with pg
+xmn1pa n1a xfer vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn1pb n1b pgb n1a vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn1pc g1 g2 n1b vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn1na g1 xfer vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn1nb g1 pgb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmi2p s2b s2 vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmi2n s2b s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn2pa n2 s2b vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2pb g2 pgb n2 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2na g2 s2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn1nc g1 g2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn2pa n2a xferb vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2pb n2b pgb n2a vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2pc g2 g1 n2b vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2na g2 xferb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn2nb g2 pgb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn2nc g2 g1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire loads
 xcwpix pix vss cparasitic c=1p $ column line
