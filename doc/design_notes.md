@@ -21,24 +21,58 @@ window. The column line is now read at the sampling instant.
 column line near 0.95 V at vddhv = 3.0 V. A pMOS hard reset puts the line near 1.8 V at ss_cold, so the pixel's
 rst is active low.
 
-**CDS output settling after the converter's sampling capacitors connect (cds_step, 44 ns against about 33 ns,
-still open).** The first suspect was the column line: the kick on V_O reaches it through C_A2, the summing node
-and C_A1, and the pixel follower recovers with a 10 ns time constant at a 10 uA load. Doubling the column load to
-20 uA barely moved the figure (a 40 uA load left 4.3 mV at 45 ns against 4.5 mV at 20 uA), so the load stays at
-20 uA only for the follower's margin. The real cause is the amplifier: the -0.23 V kick couples through the Miller
-capacitor into the second-stage gate and turns the output device off, the output slews at about 23 mV/ns (30 uA
-into 1.3 pF) and overshoots by 100 to 120 mV, which pushes the column line up and cuts the follower off. A Miller
-capacitor of 0.30 pF instead of 0.39 pF cut the error 45 ns after the kick from 4.5 to 2.5 mV at tt and keeps at
-least 62 deg of margin; 0.22 pF rang. A class-AB output with a capacitively coupled pMOS gate slewed faster, but
-its bias node drifted by several mV for 65 ns after each open-loop window, so it was dropped. A pull-up that is
-not a fixed current source, with a DC-stable bias, is the next candidate.
+**CDS output settling after the converter's sampling capacitors connect (cds_step, 44 ns against about 33 ns).**
+The first suspect was the column line: the kick on V_O reaches it through C_A2, the summing node and C_A1, and
+the pixel follower recovers with a 10 ns time constant at a 10 uA load. Doubling the column load to 20 uA barely
+moved the figure, so the load stays at 20 uA only for the follower's margin. The real cause was the two-stage
+amplifier: the kick coupled through the Miller capacitor into the second-stage gate and turned the output device
+off, and the output slewed and overshot by 100 to 120 mV. The amplifier is now a single stage compensated by its
+own load (below).
 
 **Output clamp 106 to 252 mV above vdd (cds_step, overexposed pixel).** A replica-biased pMOS clamp at 1 uA in 10 um
 was already in moderate inversion, and the clamp device reached strong inversion at 30 uA, so the knee was soft.
-It was replaced by a deep weak-inversion replica and a sensor pMOS that drive a 1:30 nMOS mirror, which sinks the
-output stage's pull-up. The steady level is now 62 mV above vdd at tt, but the transient peak is still 95 to
-129 mV, because the mirror gate is slow at small currents and vo steps couple into the replica gate. With only
-50 mV between vo in use (1.19 V) and the limit at ss_cold, a sharper clamp needs a gain stage (still open).
+A weak-inversion replica and sensor driving a 1:30 mirror left a transient peak of 95 to 129 mV, because the
+mirror gate was slow at small currents.
+
+**A plain folded cascode gave 48.6 to 63.5 dB at V_O = 0.35 V (cds_ota alone, open loop, every corner).** The fold
+sinks sat in triode at 0.15 to 0.27 V, about 14 kohm each, and a long-diode cascode bias did not track over
+corners. The sinks are now 98u/2u, and the output cascode is gain-boosted by a pMOS follower and an nMOS
+common-source stage, which also holds the fold node near 0.2 V. cds_loop gives at least 73.5 dB (ff_hot, 85 C).
+
+**Phase margin 55.6 deg at tt, -20 C (cds_loop).** The fold-node pole sat too close to the 40 MHz crossover. About
+16% more sink current and 0.5 um cascodes gave at least 60.5 deg (ff_hot, -20 C). More output capacitance helped
+much more slowly.
+
+**cds_loop fell back to ngspice's transient operating point once the bias block was in.** The bias block's start-up
+latch and the 1 Tohm servo defeated gmin and source stepping. Nodesets on the bias block and the amplifier, 1 Gohm
+servo resistors and itl1=1000 itl2=200 make every main operating point solve. Nodesets on the clamp nodes made
+ss_cold at -20 C fail, so they are left out. One DC-gain point (1.1 V, ff_hot, -20 C) still falls back, and its
+91.0 dB matches its neighbours.
+
+**The full-scale frame swung 0.46 V instead of 0.78 V (cds_step, tt).** The bench started with TX on, which left the
+photodiode at 2.8 V, above where the TX reset brings it, so the transfer was incomplete. TX now starts off, with the
+photodiode initialised below its reset level.
+
+**Settling 57 to 65 ns at ss_cold (cds_step).** The amplifier was open-loop from s1 falling to s2 rising, so V_O ran
+into the clamp. When S2 closed on it, V_O dropped to 0.1 V and slewed back for 150 ns, and the step through C_A2
+and C_A1 lifted the column line by 0.25 V. S2 now closes when s1 falls and S1 when s2 falls, never both, so the
+transfer happens in closed loop (23.8 ns at tt, 37.0 ns at ss_cold). This is a change of phasing, reviewed in
+doc/design_review.rst.
+
+**CDS gain error of -1.5 to -1.9% at full scale (cds_step, tt).** The clamp's sensor drew current from V_O near the
+knee, and its exponential conductance cut the amplifier's output resistance to tens of kohm at the top of the
+range. The clamp now senses V_O on an nMOS gate only: -0.007% at tt and -0.028% at ss_cold.
+
+**Clamp 150 to 250 mV above vdd (cds_step).** The mirror clamp was too slow for the open-loop edge, a direct pMOS
+clamp reached 115 mV but loaded V_O, and a current comparator with a high-impedance sense node oscillated between
+0 and 0.94 V. A diode on that node, taking the current above the 1 uA sink, makes the clamp loop first order. With
+the sensor in weak inversion at the knee (2u against a 140u replica) the clamp holds 84.9 to 89.7 mV above vdd.
+
+**Clamp peak 101 mV at ss_cold (cds_step).** The pixel's clock-1 reset fell on the same edge as s2 and raced the level
+shifter while S2 was still closed. The bench starts that reset 5 ns later, as the frame timing allows.
+
+**Settling 37 ns at ss_cold (cds_step, still open).** The column line drifts 0.6 mV in the last 90 ns: C_A1 grew
+four times for kT/C and the pixel follower runs at 13 uA. A 30 uA column load gives 29.4 ns.
 
 **An overexposed pixel of 200 nA read mid-scale in the pixel bench model.** The photodiode node goes below ground,
 TX leaks, and the floating diffusion discharges before the reset sample. A sensor needs an anti-blooming path; the
