@@ -38,35 +38,28 @@ xmota ib_ota ib_ota vdd vdd sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=1
 .nodeset v(xcds.xamp.tail)=1.0 v(xcds.xamp.f1)=0.2 v(xcds.xamp.f2)=0.2 v(xcds.xamp.n1)=1.3 v(xcds.xamp.p7)=2.3 v(xcds.xamp.p8)=2.3 v(xcds.xamp.vbn)=0.75
 + v(xcds.xamp.vcn)=0.9 v(xcds.xamp.nb_low)=0.14 v(xcds.xamp.ls)=0.93 v(xcds.xamp.vgb)=0.93
 .nodeset v(vo)=0.4125 v(xcds.ainn)=0.4125 v(xcds.sum)=0.4125 v(xcds.fb)=0.4125
-+ v(xcds.hold)={vddhv} v(xcds.holdb)=0 v(xcds.xfer)=0 v(xcds.xferb)={vddhv} v(xcds.g1)={vddhv} v(xcds.g2)=0 v(xcds.g1b)=0
++ v(xcds.xfer)=0 v(xcds.xferb)={vddhv} v(xcds.g1)={vddhv} v(xcds.g2)=0 v(xcds.g1b)=0
 
-* s1 (clocks 2 to 8) and s2 (clock 13 to the end of clock 0 of the next frame), 1.2 V logic
+* s1 in clocks 2 to 8, 1.2 V logic; S2 is closed whenever s1 is low
 vs1_src s1src 0 pwl(0 {vdd} {ta-10n} {vdd} {ta-9.8n} 0
 + {ta+2*tclk} 0 {ta+2*tclk+0.2n} {vdd} {ta+9*tclk} {vdd} {ta+9*tclk+0.2n} 0
 + {tb+2*tclk} 0 {tb+2*tclk+0.2n} {vdd} {tb+9*tclk} {vdd} {tb+9*tclk+0.2n} 0
 + {tc+2*tclk} 0 {tc+2*tclk+0.2n} {vdd} {tc+9*tclk} {vdd} {tc+9*tclk+0.2n} 0)
-vs2_src s2src 0 pwl(0 0
-+ {ta+13*tclk} 0 {ta+13*tclk+0.2n} {vdd} {tb+tclk} {vdd} {tb+tclk+0.2n} 0
-+ {tb+13*tclk} 0 {tb+13*tclk+0.2n} {vdd} {tc+tclk} {vdd} {tc+tclk+0.2n} 0
-+ {tc+13*tclk} 0 {tc+13*tclk+0.2n} {vdd} {tc+21*tclk} {vdd} {tc+21*tclk+0.2n} 0)
 xrs1 s1lv s1src 0 rsil w=0.5u l=14.3u b=0
-xrs2 s2lv s2src 0 rsil w=0.5u l=14.3u b=0
 xls1 s1lv s1 s1b vdd vddhv 0 level_shift
-xls2 s2lv s2 s2b vdd vddhv 0 level_shift
 
-* pixel gates at vddhv: rst low in clock 1, tx high in clock 1 (photodiode reset) and clocks 9 to 10 (transfer)
-* The clock-1 reset starts 5 ns into the clock, after s2 has fallen and S1 holds the amplifier, as a row
-* driver would; on the same edge it raced the level shifter and kicked vo while S2 was still closed.
+* pixel gates at vddhv: rst low in clock 2, tx high in clock 2 (photodiode reset) and clocks 9 to 10 (transfer)
+* The clock-2 reset starts 5 ns into the clock, after S1 has closed, as a row driver would.
 vrst_src rstsrc 0 pwl(0 0 {ta-20n} 0 {ta-19.8n} {vddhv}
-+ {ta+tclk+5n} {vddhv} {ta+tclk+5.2n} 0 {ta+2*tclk-2n} 0 {ta+2*tclk-1.8n} {vddhv}
-+ {tb+tclk+5n} {vddhv} {tb+tclk+5.2n} 0 {tb+2*tclk-2n} 0 {tb+2*tclk-1.8n} {vddhv}
-+ {tc+tclk+5n} {vddhv} {tc+tclk+5.2n} 0 {tc+2*tclk-2n} 0 {tc+2*tclk-1.8n} {vddhv})
++ {ta+2*tclk+5n} {vddhv} {ta+2*tclk+5.2n} 0 {ta+3*tclk-2n} 0 {ta+3*tclk-1.8n} {vddhv}
++ {tb+2*tclk+5n} {vddhv} {tb+2*tclk+5.2n} 0 {tb+3*tclk-2n} 0 {tb+3*tclk-1.8n} {vddhv}
++ {tc+2*tclk+5n} {vddhv} {tc+2*tclk+5.2n} 0 {tc+3*tclk-2n} 0 {tc+3*tclk-1.8n} {vddhv})
 vtx_src txsrc 0 pwl(0 0
-+ {ta+tclk+5n} 0 {ta+tclk+5.2n} {vddhv} {ta+2*tclk-10n} {vddhv} {ta+2*tclk-9.8n} 0
++ {ta+2*tclk+5n} 0 {ta+2*tclk+5.2n} {vddhv} {ta+3*tclk-10n} {vddhv} {ta+3*tclk-9.8n} 0
 + {ta+9*tclk+5n} 0 {ta+9*tclk+5.2n} {vddhv} {ta+11*tclk} {vddhv} {ta+11*tclk+0.2n} 0
-+ {tb+tclk+5n} 0 {tb+tclk+5.2n} {vddhv} {tb+2*tclk-10n} {vddhv} {tb+2*tclk-9.8n} 0
++ {tb+2*tclk+5n} 0 {tb+2*tclk+5.2n} {vddhv} {tb+3*tclk-10n} {vddhv} {tb+3*tclk-9.8n} 0
 + {tb+9*tclk+5n} 0 {tb+9*tclk+5.2n} {vddhv} {tb+11*tclk} {vddhv} {tb+11*tclk+0.2n} 0
-+ {tc+tclk+5n} 0 {tc+tclk+5.2n} {vddhv} {tc+2*tclk-10n} {vddhv} {tc+2*tclk-9.8n} 0
++ {tc+2*tclk+5n} 0 {tc+2*tclk+5.2n} {vddhv} {tc+3*tclk-10n} {vddhv} {tc+3*tclk-9.8n} 0
 + {tc+9*tclk+5n} 0 {tc+9*tclk+5.2n} {vddhv} {tc+11*tclk} {vddhv} {tc+11*tclk+0.2n} 0)
 vsel_src selsrc 0 {vddhv}
 xrrst rst rstsrc 0 rsil w=0.5u l=14.3u b=0
@@ -75,12 +68,12 @@ xrsel sel selsrc 0 rsil w=0.5u l=14.3u b=0
 
 * photocurrent between the photodiode reset and the transfer: none in frame A, a 0.8 V swing
 * in frame B, and about 1 V in frame C, which drives vo into the clamp
-iph pd 0 pwl(0 0 {tb+2*tclk} 0 {tb+2*tclk+1n} 38n {tb+9*tclk} 38n {tb+9*tclk+1n} 0
-+ {tc+2*tclk} 0 {tc+2*tclk+1n} 60n {tc+9*tclk} 60n {tc+9*tclk+1n} 0)
+iph pd 0 pwl(0 0 {tb+3*tclk} 0 {tb+3*tclk+1n} 44.3n {tb+9*tclk} 44.3n {tb+9*tclk+1n} 0
++ {tc+3*tclk} 0 {tc+3*tclk+1n} 70n {tc+9*tclk} 70n {tc+9*tclk+1n} 0)
 
 xpix pix pd rst tx sel vddhv 0 pixel
 .ic v(pd)=1.5
-xcds pix vrefc s1 s2 vo ib_cds ib_col vdd vddhv 0 cds
+xcds pix vrefc s1 vo ib_cds ib_col vdd vddhv 0 cds
 
 * converter input step at gain two, as in mdac: in clock 18 a reset sub-phase (bottom plates on
 * plate_p and plate_n, top plates on vcm), then C1P and C2P sample vo and C1N and C2N sample vrefa with
@@ -130,7 +123,7 @@ xsnp vrefa scb bn vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u
 xrnn platen rc bn 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrnp platen rcb bn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-.save v(vdd) v(pix) v(vo) v(vrefc) v(s1) v(s2) v(pd) v(tp) v(bp1) i(vhv) i(vdd)
+.save v(vdd) v(pix) v(vo) v(vrefc) v(s1) v(pd) v(tp) v(bp1) i(vhv) i(vdd)
 
 .control
 set num_threads=1
@@ -181,7 +174,7 @@ if tset_a > 0
   end
 end
 
-* clamp: highest vo above vdd, open loop between s1 and s2 and with the overexposed pixel in frame C
+* clamp: highest vo above vdd, with the overexposed pixel in frame C
 let vo_over = v(vo) - v(vdd)
 meas tran over_max max vo_over from=250n to=3250n
 meas tran pix_rst_c find v(pix) at=2640n
@@ -190,7 +183,7 @@ let dsig_c_v = pix_rst_c - pix_sig_c
 let vo_over_vdd_mv = over_max*1e3
 print dsig_c_v vo_over_vdd_mv
 
-* supply currents, frame B with s2 high
+* supply currents, frame B while S2 holds
 meas tran ihv avg i(vhv) from=1900n to=2100n
 meas tran ilv avg i(vdd) from=1900n to=2100n
 let ihv_ua = -ihv*1e6

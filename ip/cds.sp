@@ -1,6 +1,6 @@
 * cds: switched-capacitor CDS on cds_ota, gain C_A1/C_A2 = 31/32
 
-.subckt cds pix vrefc s1 s2 vo ib_cds ib_col vdd vddhv vss
+.subckt cds pix vrefc s1 vo ib_cds ib_col vdd vddhv vss
 
 * amplifier
 xamp vrefc ainn vo ib_cds vddhv vss cds_ota
@@ -120,33 +120,15 @@ xmg2n pgb pg vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u
 xmvo vo pgb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks the amplifier's pull-up, up to 60 uA, with vo under 50 mV
 
 * switch gates
-* The amplifier is never left open-loop: S2 closes when s1 falls and opens when s2 falls, and S1 is closed
-* whenever S2 is open. A gap between them ran vo into the clamp, and S2 closing on a railed vo kicked the column
-* line for 200 ns. g1 and g2 each take the other, so they never overlap, and pg holds both open.
+* The amplifier is never left open-loop: S1 follows s1 and S2 is closed whenever s1 is low, so the transfer
+* happens with C_A2 already in the loop. S1 closes at the s1 edge of clock 2, 50 ns after the converter's input
+* sampling, never near it. g1 and g2 each take the other, so they never overlap, and pg holds both open.
+xmxip xfer s1 vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxin xfer s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmxbp xferb xfer vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxbn xferb xfer vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* hold: set by s1, cleared by s2
-xmlqp1 lq1 s2 vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmlqp2 hold holdb lq1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmlqn1 hold s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmlqn2 hold holdb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmlbp1 lb1 s1 vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmlbp2 holdb hold lb1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmlbn1 holdb s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmlbn2 holdb hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* transfer = (hold or s2) and not s1
-xmhp1 hs1 hold vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmhp2 hsb s2 hs1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmhn1 hsb hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmhn2 hsb s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmxp1 xs1 s1 vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmxp2 xfer hsb xs1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmxn1 xfer s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmxn2 xfer hsb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmxip xferb xfer vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmxin xferb xfer vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* g1 = not transfer, g2 = transfer, both with pg
+* g1 = s1, g2 = not s1, both with pg
 xmn1pa n1a xfer vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn1pb n1b pgb n1a vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn1pc g1 g2 n1b vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -5,10 +5,10 @@
 * bias
 xbias ib_ota ib_cds ib_col vdd vddhv vss bias
 
-* CDS switches into the 3.3 V domain
+* CDS switch phase into the 3.3 V domain
+* S2 is closed whenever s1 is low, so the controller's s2 ends here unused.
 xshift1 s1 s1_hv s1b_hv vdd vddhv vss level_shift
-xshift2 s2 s2_hv s2b_hv vdd vddhv vss level_shift
-xcds pix vrefc s1_hv s2_hv vo ib_cds ib_col vdd vddhv vss cds
+xcds pix vrefc s1_hv vo ib_cds ib_col vdd vddhv vss cds
 
 * phases
 xphases clk amp first rst smp az ser tie phx phs t1x pha pa1 strobe vdd vss phase_gen
@@ -39,7 +39,6 @@ xwire_pa1 pa1 vss cparasitic c=6f
 xwire_q_hi q_hi vss cparasitic c=3f
 xwire_q_lo q_lo vss cparasitic c=3f
 xwire_s1 s1_hv vss cparasitic c=10f
-xwire_s2 s2_hv vss cparasitic c=10f
 xwire_ib_ota ib_ota vss cparasitic c=10f
 xwire_ib_cds ib_cds vss cparasitic c=20f
 xwire_ib_col ib_col vss cparasitic c=20f

@@ -60,7 +60,7 @@ vpix pix_s 0 1.6
 xr_pix pix_s pix 0 rsil w=0.5u l=14.3u b=0
 vhi_hv hi_hv 0 {{vddhv}}
 vlo_hv lo_hv 0 0
-xcds pix vrefc lo_hv hi_hv vo ib_cds ib_col vdd vddhv 0 cds
+xcds pix vrefc lo_hv vo ib_cds ib_col vdd vddhv 0 cds
 xmdac vo vrefa vcal vrp vrn vcm outp outn ota_inp ota_inn {phases}
 + hi lo lo lo lo lo d_hi d_lo vdd 0 mdac
 xota ota_inp ota_inn outp outn vcm ib_ota {phx} {pha} vdd 0 ota
