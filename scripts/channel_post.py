@@ -14,19 +14,12 @@ THRESHOLD = 0.6
 VCM = 0.6
 
 
-def figures(table):
-    time = measure.column(table, "time")
-    found = measure.conversions(table, THRESHOLD)
-    pixel = [number for number, one in enumerate(found) if not one["vcal"]]
-    forced = [one for one in found[: pixel[0] if pixel else len(found)] if one["forced"]]
-    # each attempt starts with a conversion whose first digit is forced to 0
-    attempts = -(-sum(not one["force_high"] for one in forced) // PAIRS)
-    if not pixel:
-        # A run that never reaches a pixel still says how often it calibrated; the code figures stay missing.
-        return {"calibrations": attempts}
-    if len(forced) < 2 * PAIRS:
+def calibration_pairs(forced):
+    """Digit pairs (d1 forced to 0, d1 forced to +1) of the last whole attempt among the forced conversions."""
+    whole = len(forced) // (2 * PAIRS) * 2 * PAIRS
+    if whole == 0:
         raise measure.MeasureError(f"{len(forced)} forced calibration conversions, {2 * PAIRS} needed")
-    last = forced[-2 * PAIRS:]
+    last = forced[whole - 2 * PAIRS: whole]
     pairs = []
     for number in range(PAIRS):
         zero, plus = last[2 * number], last[2 * number + 1]
@@ -36,6 +29,32 @@ def figures(table):
         for name, one in (("0", zero), ("+1", plus)):
             text = " ".join(f"{digit:+d}" if digit else "0" for digit in one["digits"])
             print(f"calibration pair {number + 1}, d1 forced to {name}: {text}")
+    return pairs
+
+
+def pair_figures(pairs):
+    """Radix of each pair alone and their spread in percent of the mean."""
+    single = [measure.radix_from_pairs([pair]) for pair in pairs]
+    values = {f"radix_pair{number}": radix for number, radix in enumerate(single, start=1)}
+    values["radix_spread_pct"] = float((max(single) - min(single)) / np.mean(single) * 100)
+    return values
+
+
+def figures(table):
+    time = measure.column(table, "time")
+    found = measure.conversions(table, THRESHOLD)
+    pixel = [number for number, one in enumerate(found) if not one["vcal"]]
+    forced = [one for one in found[: pixel[0] if pixel else len(found)] if one["forced"]]
+    # each attempt starts with a conversion whose first digit is forced to 0
+    attempts = -(-sum(not one["force_high"] for one in forced) // PAIRS)
+    if not pixel:
+        # A run that never reaches a pixel still says how often it calibrated and how its last pairs solved;
+        # the code figures stay missing.
+        values = {"calibrations": attempts}
+        if len(forced) >= 2 * PAIRS:
+            values.update(pair_figures(calibration_pairs(forced)))
+        return values
+    pairs = calibration_pairs(forced)
     radix = measure.radix_from_pairs(pairs)
 
     codes = measure.codes_at_valid(table, THRESHOLD)
@@ -66,7 +85,7 @@ def figures(table):
               + measure.value_at(time, measure.column(table, "xcol.ota_inn"), amp_ends - 2e-9)) / 2
 
     ideal = measure.ideal_code(dsig)
-    values = {"radix": radix}
+    values = {"radix": radix, **pair_figures(pairs)}
     for number, (code, level, target) in enumerate(zip(codes, dsig, ideal), start=1):
         values[f"code_{number}"] = code
         values[f"dsig_{number}_mv"] = level * 1e3

@@ -101,4 +101,36 @@ def test_channel_without_pixels_counts_its_calibrations_only():
             play(recorder, convert(0.5, 1.0, 14, force=1), vcal=True, force=1)
     play(recorder, convert(0.5, 1.0, 14, force=0), vcal=True, force=0)
     recorder.clock()
-    assert channel_post.figures(recorder.table()) == {"calibrations": 3}
+    found = channel_post.figures(recorder.table())
+    assert found["calibrations"] == 3
+    assert "radix" not in found and "abs_err_lsb" not in found
+    # the pairs of the last whole attempt are still solved one by one
+    assert found["radix_pair1"] == pytest.approx(2.0, rel=3e-4)
+    assert found["radix_pair2"] == pytest.approx(2.0, rel=3e-4)
+    assert found["radix_spread_pct"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.98), (0.98, 1.0)])
+def test_pair_radices_and_their_spread(first, second):
+    recorder = Recorder()
+    recorder.clock()
+    for b in (first, second):
+        play(recorder, convert(0.5, b, 14, force=0), vcal=True, force=0)
+        play(recorder, convert(0.5, b, 14, force=1), vcal=True, force=1)
+    recorder.clock()
+    found = channel_post.figures(recorder.table())
+    assert found["radix_pair1"] == pytest.approx(1 + first, rel=3e-4)
+    assert found["radix_pair2"] == pytest.approx(1 + second, rel=3e-4)
+    # 0.02 apart around 1.99
+    assert found["radix_spread_pct"] == pytest.approx(100 * 0.02 / 1.99, rel=0.03)
+
+
+def test_pair_radices_need_the_pairs_in_order():
+    recorder = Recorder()
+    recorder.clock()
+    for pair in range(channel_post.PAIRS):
+        play(recorder, convert(0.5, 1.0, 14, force=1), vcal=True, force=1)
+        play(recorder, convert(0.5, 1.0, 14, force=0), vcal=True, force=0)
+    recorder.clock()
+    with pytest.raises(measure.MeasureError, match="order"):
+        channel_post.figures(recorder.table())
