@@ -42,7 +42,7 @@ ilight pd 0 pwl(0u 0 11.3252u {light0} 12.1998u {light0} 12.2000u 0 12.3002u {li
 
 .save clk amp first sel_vcal force_en force_d d_hi d_lo s1 s2 valid cal_done cal_fail
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 col xcol.vo xcol.ota_inp xcol.ota_inn
-+ i(vdd) i(vhv)
++ xcol.outp xcol.outn xcol.q_hi xcol.q_lo xcol.strobe xcol.pha xcol.phx i(vdd) i(vhv)
 
 .tran 0.5n 16.9u
 
@@ -51,6 +51,6 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata channel.txt clk amp first sel_vcal force_en force_d d_hi d_lo s1 s2 valid cal_done cal_fail code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 col xcol.vo xcol.ota_inp xcol.ota_inn vdd#branch vhv#branch
+wrdata channel.txt clk amp first sel_vcal force_en force_d d_hi d_lo s1 s2 valid cal_done cal_fail code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 col xcol.vo xcol.ota_inp xcol.ota_inn xcol.outp xcol.outn xcol.q_hi xcol.q_lo xcol.strobe xcol.pha xcol.phx vdd#branch vhv#branch
 .endc
 .end
