@@ -14,22 +14,41 @@ THRESHOLD = 0.6
 VCM = 0.6
 
 
-def calibration_pairs(forced):
-    """Digit pairs (d1 forced to 0, d1 forced to +1) of the last whole attempt among the forced conversions."""
+def last_attempt(forced):
+    """The forced conversions of the last whole attempt, checked to come in (d1 = 0, d1 = +1) order."""
     whole = len(forced) // (2 * PAIRS) * 2 * PAIRS
     if whole == 0:
         raise measure.MeasureError(f"{len(forced)} forced calibration conversions, {2 * PAIRS} needed")
     last = forced[whole - 2 * PAIRS: whole]
+    for zero, plus in zip(last[::2], last[1::2]):
+        if zero["force_high"] or not plus["force_high"]:
+            raise measure.MeasureError("calibration conversions are not in (d1 = 0, d1 = +1) order")
+    return last
+
+
+def calibration_pairs(last):
     pairs = []
     for number in range(PAIRS):
         zero, plus = last[2 * number], last[2 * number + 1]
-        if zero["force_high"] or not plus["force_high"]:
-            raise measure.MeasureError("calibration conversions are not in (d1 = 0, d1 = +1) order")
         pairs.append((zero["digits"], plus["digits"]))
         for name, one in (("0", zero), ("+1", plus)):
             text = " ".join(f"{digit:+d}" if digit else "0" for digit in one["digits"])
             print(f"calibration pair {number + 1}, d1 forced to {name}: {text}")
     return pairs
+
+
+def recursion_figures(table, conversions):
+    """How far the held residues of the calibration conversions stray from a fitted linear recursion."""
+    records = []
+    for one in conversions:
+        used = np.array(one["digits"], int)
+        if one["forced"] and len(used):
+            used[0] = 1 if one["force_high"] else 0
+        records.append((measure.held_residues(table, one, THRESHOLD), used))
+    radix, weight, offset, residual = measure.recursion_fit(records)
+    return {"residue_fit_radix": radix, "residue_fit_b": weight, "residue_fit_offset_mv": offset * 1e3,
+            "residue_err_rms_mv": float(np.sqrt(np.mean(residual ** 2))) * 1e3,
+            "residue_err_max_mv": float(np.max(np.abs(residual))) * 1e3}
 
 
 def pair_figures(pairs):
@@ -52,9 +71,12 @@ def figures(table):
         # the code figures stay missing.
         values = {"calibrations": attempts}
         if len(forced) >= 2 * PAIRS:
-            values.update(pair_figures(calibration_pairs(forced)))
+            last = last_attempt(forced)
+            values.update(pair_figures(calibration_pairs(last)))
+            values.update(recursion_figures(table, last))
         return values
-    pairs = calibration_pairs(forced)
+    last = last_attempt(forced)
+    pairs = calibration_pairs(last)
     radix = measure.radix_from_pairs(pairs)
 
     codes = measure.codes_at_valid(table, THRESHOLD)
@@ -85,7 +107,7 @@ def figures(table):
               + measure.value_at(time, measure.column(table, "xcol.ota_inn"), amp_ends - 2e-9)) / 2
 
     ideal = measure.ideal_code(dsig)
-    values = {"radix": radix, **pair_figures(pairs)}
+    values = {"radix": radix, **pair_figures(pairs), **recursion_figures(table, last)}
     for number, (code, level, target) in enumerate(zip(codes, dsig, ideal), start=1):
         values[f"code_{number}"] = code
         values[f"dsig_{number}_mv"] = level * 1e3

@@ -140,6 +140,41 @@ def radix_from_pairs(pairs, start=2.0, steps=20):
     return 1.0 / u
 
 
+def recursion_fit(records, vr=0.4):
+    """Least-squares fit of r(k+1) = G r(k) - b d(k) VR + c over the held residues of several conversions.
+
+    Each record is (held, used): held[k] is the residue that C1 samples after amplifying clock k + 1, used[k] the
+    digit that the references applied in the amplifying clock after it. Returns G, b, c and the residuals."""
+    rows, targets = [], []
+    for held, used in records:
+        held = np.asarray(held, float)
+        for k in range(min(len(held) - 1, len(used))):
+            rows.append([held[k], -used[k] * vr, 1.0])
+            targets.append(held[k + 1])
+    if len(rows) < 4:
+        raise MeasureError(f"{len(rows)} residue steps, at least four needed for the recursion fit")
+    rows, targets = np.array(rows), np.array(targets)
+    if np.linalg.matrix_rank(rows) < 3:
+        raise MeasureError("the residue steps do not tell G, b and the offset apart")
+    solution = np.linalg.lstsq(rows, targets, rcond=None)[0]
+    return solution[0], solution[1], solution[2], targets - rows @ solution
+
+
+def held_residues(table, conversion, threshold):
+    """Differential residue 1 ns before phx falls in the sampling clock after each amplifying clock of a conversion."""
+    time = column(table, "time")
+    amp_ends = crossings(time, column(table, "amp"), threshold, False)
+    phx_falls = crossings(time, column(table, "xcol.phx"), threshold, False)
+    residue = column(table, "xcol.outp") - column(table, "xcol.outn")
+    held = []
+    for end in amp_ends[amp_ends > conversion["start"]][: len(conversion["digits"])]:
+        after = phx_falls[phx_falls > end]
+        if not len(after) or after[0] - end > 60e-9:
+            break
+        held.append(value_at(time, residue, after[0] - 1e-9))
+    return np.array(held)
+
+
 def reconstruct(digits, radix):
     """Code = round(512 (1 + sum d(k) G^-k)), clipped to 0..1023."""
     digits = np.asarray(digits, float)

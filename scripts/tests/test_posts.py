@@ -16,7 +16,8 @@ class Recorder:
     def __init__(self):
         self.rows = []
         self.state = {name: 0.0 for name in ("amp", "first", "sel_vcal", "force_en", "force_d", "d_hi", "d_lo",
-                                             "s1", "s2", "valid", "xcol.ota_inp", "xcol.ota_inn", "col")}
+                                             "s1", "s2", "valid", "xcol.ota_inp", "xcol.ota_inn", "col",
+                                             "xcol.phx", "xcol.outp", "xcol.outn")}
         self.state.update({f"code{bit}": 0.0 for bit in range(10)})
         self.state["col"] = 1.6
         self.state["xcol.ota_inp"] = self.state["xcol.ota_inn"] = 0.6
@@ -38,29 +39,43 @@ class Recorder:
         return {name: np.array([row[name] for row in self.rows]) for name in names}
 
 
-def convert(x, b, cycles, force=None):
-    residue, digits = b * (x - VR), []
+def convert(x, b, cycles, force=None, errors=None):
+    """Digits of a conversion; with errors, also the residues, each step adding its error in volts."""
+    residue, digits, residues = b * (x - VR), [], []
     for cycle in range(cycles):
+        residues.append(residue)
         digit = 1 if residue > 0.1 else -1 if residue < -0.1 else 0
         if cycle == 0 and force is not None:
             digit = force
         digits.append(digit)
-        residue = (1 + b) * residue - b * digit * VR
-    return digits
+        residue = (1 + b) * residue - b * digit * VR + (errors or {}).get(cycle, 0.0)
+    return (digits, residues) if errors is not None else digits
 
 
-def play(recorder, digits, vcal=False, force=None, tail=True):
-    """Clocks of one conversion; digit k is shown on d_hi/d_lo in the sampling clock after amplifying clock k."""
+def outputs(residue):
+    return {"xcol.outp": 0.6 + residue / 2, "xcol.outn": 0.6 - residue / 2}
+
+
+def play(recorder, digits, vcal=False, force=None, tail=True, residues=None):
+    """Clocks of one conversion; digit k and residue k are shown in the sampling clock after amplifying clock k."""
     shown = [0] + list(digits)
+    held = [0.0] + list(residues if residues is not None else np.zeros(len(digits)))
     for cycle in range(len(digits)):
         force_level = 1.2 if (force is not None and cycle == 1) else 0.0
         common = dict(first=1.2 if cycle == 0 else 0.0, sel_vcal=1.2 if vcal else 0.0, force_en=force_level,
                       force_d=force_level if force == 1 else 0.0)
         digit = shown[cycle]
-        recorder.clock(amp=0.0, d_hi=1.2 * (digit == 1), d_lo=1.2 * (digit == -1), **common)
-        recorder.clock(amp=1.2, **common)
+        recorder.clock(amp=0.0, d_hi=1.2 * (digit == 1), d_lo=1.2 * (digit == -1), **{"xcol.phx": 1.2},
+                       **outputs(held[cycle]), **common)
+        recorder.clock(amp=1.2, **{"xcol.phx": 0.0}, **common)
     if tail:
-        recorder.clock(amp=0.0, first=0.0, force_en=0.0, d_hi=1.2 * (digits[-1] == 1), d_lo=1.2 * (digits[-1] == -1))
+        recorder.clock(amp=0.0, first=0.0, force_en=0.0, d_hi=1.2 * (digits[-1] == 1), d_lo=1.2 * (digits[-1] == -1),
+                       **{"xcol.phx": 1.2}, **outputs(held[-1]))
+
+
+def play_forced(recorder, b, force, errors=None):
+    digits, residues = convert(0.5, b, 14, force=force, errors=errors or {})
+    play(recorder, digits, vcal=True, force=force, residues=residues)
 
 
 def test_fpn_figures_use_the_samples_own_radix():
@@ -97,17 +112,21 @@ def test_channel_without_pixels_counts_its_calibrations_only():
     recorder.clock()
     for attempt in range(2):
         for pair in range(channel_post.PAIRS):
-            play(recorder, convert(0.5, 1.0, 14, force=0), vcal=True, force=0)
-            play(recorder, convert(0.5, 1.0, 14, force=1), vcal=True, force=1)
-    play(recorder, convert(0.5, 1.0, 14, force=0), vcal=True, force=0)
+            play_forced(recorder, 0.99, 0)
+            play_forced(recorder, 0.99, 1)
+    play_forced(recorder, 0.99, 0)
     recorder.clock()
     found = channel_post.figures(recorder.table())
     assert found["calibrations"] == 3
     assert "radix" not in found and "abs_err_lsb" not in found
     # the pairs of the last whole attempt are still solved one by one
-    assert found["radix_pair1"] == pytest.approx(2.0, rel=3e-4)
-    assert found["radix_pair2"] == pytest.approx(2.0, rel=3e-4)
+    assert found["radix_pair1"] == pytest.approx(1.99, rel=3e-4)
+    assert found["radix_pair2"] == pytest.approx(1.99, rel=3e-4)
     assert found["radix_spread_pct"] == pytest.approx(0.0, abs=0.05)
+    # an exact recursion fits with no residual
+    assert found["residue_fit_radix"] == pytest.approx(1.99, rel=1e-6)
+    assert found["residue_fit_b"] == pytest.approx(0.99, rel=1e-6)
+    assert found["residue_err_rms_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("first, second", [(1.0, 0.98), (0.98, 1.0)])
@@ -115,8 +134,8 @@ def test_pair_radices_and_their_spread(first, second):
     recorder = Recorder()
     recorder.clock()
     for b in (first, second):
-        play(recorder, convert(0.5, b, 14, force=0), vcal=True, force=0)
-        play(recorder, convert(0.5, b, 14, force=1), vcal=True, force=1)
+        play_forced(recorder, b, 0)
+        play_forced(recorder, b, 1)
     recorder.clock()
     found = channel_post.figures(recorder.table())
     assert found["radix_pair1"] == pytest.approx(1 + first, rel=3e-4)
@@ -129,8 +148,36 @@ def test_pair_radices_need_the_pairs_in_order():
     recorder = Recorder()
     recorder.clock()
     for pair in range(channel_post.PAIRS):
-        play(recorder, convert(0.5, 1.0, 14, force=1), vcal=True, force=1)
-        play(recorder, convert(0.5, 1.0, 14, force=0), vcal=True, force=0)
+        play_forced(recorder, 1.0, 1)
+        play_forced(recorder, 1.0, 0)
     recorder.clock()
     with pytest.raises(measure.MeasureError, match="order"):
         channel_post.figures(recorder.table())
+
+
+@pytest.mark.parametrize("cycle", [3, 8])
+def test_one_wrong_step_shows_in_the_recursion_figures(cycle):
+    recorder = Recorder()
+    recorder.clock()
+    for pair in range(channel_post.PAIRS):
+        play_forced(recorder, 0.99, 0, errors={cycle: 2e-3} if pair == 1 else None)
+        play_forced(recorder, 0.99, 1)
+    recorder.clock()
+    found = channel_post.figures(recorder.table())
+    # one step of 2 mV among about fifty: the fit takes a little of it, the rest stays on that step
+    assert 1.5 < found["residue_err_max_mv"] < 2.0
+    assert found["residue_err_rms_mv"] < 0.4
+    assert found["residue_fit_radix"] == pytest.approx(1.99, abs=2e-3)
+
+
+def test_recursion_fit_needs_the_residue_nodes():
+    recorder = Recorder()
+    recorder.clock()
+    for pair in range(channel_post.PAIRS):
+        play_forced(recorder, 0.99, 0)
+        play_forced(recorder, 0.99, 1)
+    recorder.clock()
+    table = recorder.table()
+    del table["xcol.phx"]
+    with pytest.raises(measure.MeasureError, match="xcol.phx"):
+        channel_post.figures(table)
