@@ -161,13 +161,15 @@ def recursion_fit(records, vr=0.4):
 
 
 def held_residues(table, conversion, threshold):
-    """Differential residue 1 ns before phx falls in the sampling clock after each amplifying clock of a conversion."""
+    """Differential residue 1 ns before phx falls in the sampling clock after each amplifying clock of a conversion.
+
+    The clock after the last amplifying clock already samples the next input, so the last residue is not held."""
     time = column(table, "time")
     amp_ends = crossings(time, column(table, "amp"), threshold, False)
     phx_falls = crossings(time, column(table, "xcol.phx"), threshold, False)
     residue = column(table, "xcol.outp") - column(table, "xcol.outn")
     held = []
-    for end in amp_ends[amp_ends > conversion["start"]][: len(conversion["digits"])]:
+    for end in amp_ends[amp_ends > conversion["start"]][: len(conversion["digits"]) - 1]:
         after = phx_falls[phx_falls > end]
         if not len(after) or after[0] - end > 60e-9:
             break
