@@ -142,6 +142,37 @@ the next amplifying clock and crept back to 0.557 V over the conversion) and lef
 A frame with no pixel held now converts VCAL. Recovery from an over-range pixel (an overexposed one clamped near
 vdd) is not fixed by this and is still open.
 
+**Calibration pairs disagree at tt (channel, tt).** Single pairs solved to 1.99255 and 1.99325 at reltol 1e-3, and
+to 1.99151 and 1.99504 at reltol 5e-4, which was rejected. Fitting the held residues to
+r(k+1) = G r(k) - b d VR + c gives 1.9937 to 1.9939 and leaves only 0.03 to 0.04 mV rms, so the recursion itself
+is linear. Calibration begins while the OTA input common mode is still settling after 64 idle clocks: it is
+30 mV above VCM at the first calibration conversion and 10 mV at the fourth. The offset that each conversion
+carries drifts with it, from -0.06 to +0.06 mV a step, and the two halves of a pair no longer cancel it. A pair
+taken once the common mode had settled to 8.7 mV solved to 1.99377. The common mode of C_AZ is refreshed only in
+the cycle-1 sampling clock, once a conversion, so 64 idle clocks give it three refreshes.
+
+**The column does not convert at ss_cold (channel, ss_cold).** The decisions, hold latches, decoder and reference
+switches all work: every digit matches its residue at the strobe, and the plates reach their references within
+0.5 mV (1.5 mV at VCM). The residues, however, leave 0.9 to 1.1 mV rms about the best linear recursion (0.007 to
+0.04 mV at tt), so single pairs solve between 1.80 and 2.16 and every attempt is rejected. The same circuit
+clocked at 10 MHz leaves 0.05 mV. The cause is settling within the 50 ns clocks: the residue OTA on the bias
+block's 6.9 uA, working through mid-rail transmission gates that measure 8.3 kohm for a 3u/6u gate and 25 kohm
+for the C1 output switches at 1.14 V and -20 C. No single change was enough (wider switch groups, a moved strobe,
+a precharged comparator tail or 1.5 times the OTA bias each left 0.8 to 1.8 mV); twice the OTA bias with all the
+switch changes together left 0.39 mV. The first idle conversion's alternating digits come from an input common
+mode that starts 300 mV above VCM, which put the first residue at 78 mV instead of 100 mV.
+
+**Comparator kick at the strobe (channel, tt and ss_cold).** The strobe comes 2.3 ns (tt) and 2.4 ns (ss_cold)
+before C1 leaves the summing node, and the kick moves the summing node by 2 mV (tt) and up to 7 mV (ss_cold),
+not yet recovered when t1x opens. At tt the effect is close to linear in the residue: a strobe at mid clock moves
+the fitted radix by 0.24% and leaves the remaining error unchanged, so calibration absorbs it. The converter bench
+at ss_cold shows the same kick on the outputs (6% of the residue 1 ns before the end of the amplifying clock).
+
+**Wider auto-zero switches raise the OTA input common mode (short channel run, ss_cold).** Auto-zero switches four to
+eight times wider, meant to charge C_AZ within the clock at ss_cold, made the common mode worse: when the auto-zero
+opens, the az_b edge couples through the pMOS overlap into the floating C_AZ pair and lifts it by about 120 mV. A
+larger C_AZ needs its auto-zero switches scaled with balanced n and p overlap, or with dummies.
+
 ## Controller
 
 **The Newton datapath does not synthesize in reasonable time.** Yosys with ABC on the stock SG13G2 cells ran
