@@ -134,3 +134,198 @@ Second round
      - start is taken only with cal_done or cal_fail set and CAL only between conversions; cal_done clears when a
        calibration begins and sets only after an accepted solve.
      - the rejected-solve case with start held high is pending (logic_bench).
+
+Third round
+-----------
+
+The first transistor cut was reviewed after it landed, from its netlists, benches, sign-off configuration and a
+clean CI run, and the revised budgets were reviewed against the specification. Figures in the failing cases come
+from schematic runs of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - settle, loop and gain_ratio biased the OTA from an ideal 10 uA and loaded it with 40 fF; the bias block gives
+       6.9 uA at ss_cold and 15.3 uA at ff_hot. With 6.9 uA settling at ss_cold, -20 C went from 35.7 to 40.2 ns,
+       and the CDS amplifier's least DC gain at ff_hot fell from 67.9 to 64.0 dB against 66.
+     - major
+     - Every block bench takes its amplifier's bias from the bias block and loads the OTA with both comparators and
+       the column's wire loads.
+     - settle, loop, gain_ratio, cds_loop and cds_step at every corner.
+   * - R12
+     - V_O = 1.1875 V at ss_cold, -20 C (above vdd = 1.14 V) ended 2.67 mV short of its ideal first residue.
+     - major
+     - The input switches are sized and driven to work up to 1.19 V at ss_cold, with the references where they are.
+     - settle bench, full-scale first residue (fs_residue_mv).
+   * - R13
+     - The noise estimate was 827 uV at ff_hot against 400 uV, 692 uV of it from the two-stage CDS amplifier.
+     - major
+     - A single-stage CDS amplifier compensated by its load, 3.1 pF CDS capacitors, C_AZ of 3.4 pF and the residue
+       OTA at twice its current.
+     - noise bench at 85 C, every corner; power bench.
+   * - R14
+     - At ss_cold every calibration was rejected and no pixel converted. The decisions were right; the residues
+       left about 1 mV rms about the best linear recursion, because the OTA on 6.9 uA settled through mid-rail
+       transmission gates of 8 to 25 kohm at 1.14 V and -20 C.
+     - fatal
+     - Twice the OTA current and switch groups sized for 1.14 V at -20 C (see doc/design_notes.md).
+     - channel bench at ss_cold (residue_err_rms_mv, calibrations, linearity, function); converter bench at
+       ss_cold (conversion).
+   * - R15
+     - The whole CI took 65 minutes, 26 of them the planted fault's channel run after the main run.
+     - major
+     - The fault sits on the converter bench (about 4 minutes); the start-up bench's slow ramps are bias-only; CI
+       prints each bench's core-minutes.
+     - .ci/run's wall time and its table of bench times.
+   * - R16
+     - start_us read 0 at every corner because it was measured from the end of the later ramp and clamped.
+     - minor
+     - Measured from the later supply reaching its lowest operating value, with 20 ns and 200 us ramps in both
+       orders; two whole columns ramp in both orders for lv_peak_v.
+     - startup bench (start_us, lv_peak_v).
+   * - R17
+     - Only the radix was stored, so the gain-two code carried an uncorrected G/b.
+     - major
+     - The controller stores b = G - 1 and corrects the gain-two code by 2(G - 1)/G.
+     - pending (reference-step-weight in signoff/pending).
+   * - R18
+     - Dark FPN was 1.41 LSB over 29 samples, and sample 27 stopped with a time step too small.
+     - major
+     - Rerun on the revised CDS and converter; the failed sample is a failed run, not a dropped one.
+     - fpn bench over 30 samples.
+   * - R19
+     - The CDS output took 44 ns to settle after the converter's kick and overshot by 100 to 120 mV.
+     - major
+     - Single-stage CDS amplifier, plate resets at VRP and VRN (R22), and S2 kept closed whenever S1 is open (C1
+       below).
+     - cds_step (cds_settling at dark and full scale, cds_clamp).
+   * - R20
+     - A Miller CDS amplifier needs about 1.1 mW to reach its noise share.
+     - major
+     - A cascoded single stage whose bandwidth is set by V_O's own load.
+     - noise, cds_settling, cds_dc_gain.
+   * - R21
+     - The residue OTA's fold devices have little headroom at 1.14 V, so lowering their gm/Id gains at most 1.5
+       times in noise.
+     - major
+     - Noise comes from capacitance with gm raised alongside.
+     - noise, power, settling.
+   * - R22
+     - Resetting the plates near mid V_O leaves the kick at 197 fC and moves the common mode.
+     - major
+     - P-side plates reset to VRP, N-side to VRN: (C/2)(x - VR), at most 100 fC.
+     - cds_step, ota_input_cm.
+   * - R23
+     - Moving the references down by the 50 mV that the CDS floor allows does not cure R12.
+     - minor
+     - References stay; the input switches work up to 1.19 V.
+     - the R12 row.
+   * - R24
+     - The CI budget undercounted where the time went (fpn samples from a supply ramp, the fault's channel rerun).
+     - minor
+     - As R15; each bench's core-minutes are printed.
+     - .ci/run.
+   * - R25
+     - channel, cds_loop, fpn and cds_step took their operating point from ngspice's transient fallback.
+     - major
+     - cds_loop and cds_step get nodesets and resets that give every main operating point a DC path; the channel,
+       fpn and converter benches start from zero and ramp their supplies as the column does.
+     - cds_phase_margin, cds_dc_gain; the channel and fpn benches' logs.
+   * - R26
+     - Two of three channel runs at tt that differed only numerically rejected their first calibration; single
+       pairs scattered by up to 0.37%.
+     - major
+     - Calibration started while the OTA input common mode still settled, so the two halves of a pair carried
+       different offsets. The idle auto-zeroes every cycle and a discarded VCAL cycle precedes each calibration
+       conversion (I1 to I6 below).
+     - channel bench at tt, twice with different reltol (radix_pair1, radix_pair2, radix_spread_pct).
+
+Reviews of changes
+------------------
+
+Two changes of phasing were reviewed before they were adopted, each by a reviewer who read only the
+specification and the plan with the change, and worked cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The CDS amplifier was open-loop between s1 falling and s2 rising, ran V_O into its clamp, and S2 then closed
+       on a railed V_O. A first fix closed S1 at the fall of s2 through an hv latch. The CDS settling row is set by
+       the converter's own kick in clock 0, which the phasing does not change: (C/2)(x - VR) on about 3.6 pF gives
+       a 28 mV step and about 13 ns of time constant.
+     - major
+     - S2 is closed whenever s1 is low, so the transfer runs with C_A2 in the loop; the settling row is met by the
+       plate resets (R22) and the column load, not by the phasing.
+     - cds_step at ss_cold (cds_settling).
+   * - C2
+     - With S1 closing at the fall of s2, the converter's sampling instant (the tie opening just after edge 1) and
+       S1 closing race through unmatched paths in two supply domains; a full-scale V_O loses about 0.3 V per ns of
+       overlap.
+     - major
+     - S1 follows s1 (edge 2) and S2 follows its complement, through break-before-make drivers. The latch is gone.
+     - channel bench at every corner; gain_ratio.
+   * - C3
+     - Extra gates in the S1 opening path delay the reset sample past edge 9, into the feedthrough of a TX that
+       starts on that edge.
+     - minor
+     - S1 opens directly from s1; TX starts at least 10 ns after edge 9 (README frame timing).
+     - fpn bench.
+   * - C4
+     - The hv latch was undefined after power-up.
+     - minor
+     - Removed with C2.
+     - startup bench, both supply orders.
+   * - C5
+     - The CDS amplifier at 100 uA from 3.3 V exceeds its 265 uW budget line.
+     - major
+     - None in the phasing; the power split is rebalanced against the power bench.
+     - power bench at tt.
+   * - I1
+     - If the common mode settles with elapsed time rather than per auto-zero, more auto-zeros in the same 64 clocks
+       change nothing.
+     - major
+     - Built only after a channel run at tt showed the common mode within 4 mV at the first calibration
+       conversion.
+     - channel bench at tt (cm_step_mv).
+   * - I2
+     - The observed fit rules out a slow differential reset of C_AZ, so the slow path acts on the common mode only.
+     - minor
+     - The slow node is named from logged plate and output common modes before any device is resized.
+     - the run of I1.
+   * - I3
+     - Each auto-zero remembers part of the preceding residue; within calibration the two halves of a pair follow
+       different residues, and the memory must be below about 1e-4.
+     - major
+     - One discarded VCAL cycle precedes every calibration conversion, so every calibration auto-zero starts from
+       +VR/4.
+     - channel bench at every corner (radix_spread_pct).
+   * - I4
+     - At ss_cold each auto-zero leaves the outer C_AZ plates 7 to 35 mV off VCM; a step above about 4 mV between
+       the halves of a pair fails the 0.05% test.
+     - major
+     - I3, and the common-mode path made faster at 1.14 V and -20 C if the scatter does not follow the residue.
+     - channel bench at ss_cold; crossings.
+   * - I5
+     - d10 of the last conversion before an idle or discarded cycle is taken in that cycle and can be lost.
+     - minor
+     - Each captured decision is tagged with the conversion that made it.
+     - channel bench; the logic bench (pending).
+   * - I6
+     - The idle draws about 0.25 uA from VCAL per column through its 200 ohm.
+     - minor
+     - None needed on the bench; stated for the sensor's shared VCAL line.
+     - channel bench.

@@ -143,8 +143,8 @@ table, counted in clocks from the frame's first edge.
 | input sampling of the previous pixel's V_O | 0 |
 | S1 closed (reset level and amplifier offset stored) | 2 to 8 |
 | RST pulse allowed | 2 to 8, ending at least one clock before S1 opens |
-| TX pulse allowed | 9 to 12 (after S1 opens at edge 9, before S2 closes at edge 13) |
-| S2 closed, V_O settles and is held | 13 to the end of clock 0 of the next frame |
+| TX pulse allowed | 9 to 12, starting at least 10 ns after edge 9 |
+| S2 closed (C_A2 in feedback, V_O follows the transfer, settles and is held) | 9 to the end of clock 1 of the next frame |
 | code of this pixel valid | clock 2 of the frame after next |
 
 ## Calibration
