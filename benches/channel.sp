@@ -2,7 +2,7 @@ Igula channel: power-up, calibration and four pixel levels at gain one
 
 * Photocurrents of the four pixels, one a frame, for dSIG near 0.2, 0.8, 0.02 and 0.45 V.
 * The near-dark pixel follows the full-swing one on purpose, so that any memory of the previous residue shows.
-.param light0=3.7n light1=14.5n light2=0.37n light3=8.3n
+.param light0=3.7n light1=14.1n light2=0.37n light3=8.3n
 
 .param ramp=1u
 .include fixture.sp
