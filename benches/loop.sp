@@ -5,13 +5,16 @@ Residue OTA loop gain in amplification and DC gain over the output range
 * loop gains at the outputs, and two more the CMFB loop of the copy below. The mdac sits in
 * its amplifying state with static phases (pha, ser, t1x high, the rest low), gain one, and
 * its decoder forced to vcm on both C1 plates (force_en high, force_d low) as for a mid code.
-* The OTA bias is a bench 10 uA sink on pin ib, and the comparators are estimated as 20 fF
-* per input (two inputs on each output).
+* Every OTA copy has its own bias block and is loaded by the two comparators, held in reset as
+* they are before the strobe, and by the column's wire loads.
 
+.include ../ip/bias.sp
 .include ../ip/ota.sp
 .include ../ip/mdac.sp
+.include ../ip/strongarm.sp
 
 vdd vdd 0 {vdd}
+vhv vddhv 0 {vddhv}
 vhi hi_s 0 {vdd}
 vlo lo_s 0 0
 xr_hi hi_s hi 0 rsil w=0.5u l=14.3u b=0
@@ -32,12 +35,17 @@ xr_vcal vcal_s vcal 0 rsil w=0.5u l=14.3u b=0
 xr_vo vo_s vo 0 rsil w=0.5u l=14.3u b=0
 
 * amplifier under test
-ib ib 0 10u
+xbias1 ib_ota1 ib_cds1 ib_col1 vdd vddhv 0 bias
+xl_cds1 ib_cds1 ib_cds1 vddhv vddhv sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xl_col1 ib_col1 ib_col1 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xwire_ib_ota1 ib_ota1 0 cparasitic c=10f
 xmdac vo vrefa vcal vrp vrn vcm outp outn ota_inp ota_inn lo lo lo hi lo lo lo hi hi lo
-+ lo hi lo lo lo lo d_hi d_lo vdd 0 mdac
-xota ota_inp ota_inn oap oan vcm ib lo hi vdd 0 ota
-xcmp1 outp 0 cparasitic c=40f
-xcmp2 outn 0 cparasitic c=40f
++ lo hi lo lo q_hi q_lo d_hi d_lo vdd 0 mdac
+xota ota_inp ota_inn oap oan vcm ib_ota1 lo hi vdd 0 ota
+xcompare_hi1 outp outn lo q_hi q_hi_b vdd 0 strongarm
+xcompare_lo1 outn outp lo q_lo q_lo_b vdd 0 strongarm
+xwire_outp1 outp 0 cparasitic c=10f
+xwire_outn1 outn 0 cparasitic c=10f
 
 * Tian probes
 vprp outp oap dc 0 ac 0
@@ -63,12 +71,17 @@ rcm cmset xota.cmctl 1g
 * sink gates sit on their own node (cmgate). A Tian probe between cmctl and cmgate then breaks
 * the CMFB control path with Cc and Cs in their pha connection and the outputs on the mdac.
 * The copy must be kept equal to ip/ota.sp in every other line.
-ib2 ib2 0 10u
+xbias2 ib_ota2 ib_cds2 ib_col2 vdd vddhv 0 bias
+xl_cds2 ib_cds2 ib_cds2 vddhv vddhv sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xl_col2 ib_col2 ib_col2 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xwire_ib_ota2 ib_ota2 0 cparasitic c=10f
 xmdac2 vo vrefa vcal vrp vrn vcm outp2 outn2 ota_inp2 ota_inn2 lo lo lo hi lo lo lo hi hi lo
-+ lo hi lo lo lo lo d_hi2 d_lo2 vdd 0 mdac
-xota2 ota_inp2 ota_inn2 outp2 outn2 vcm ib2 lo hi vdd 0 cmctl2 cmgate2 ota_cmbreak
-xcmp3 outp2 0 cparasitic c=40f
-xcmp4 outn2 0 cparasitic c=40f
++ lo hi lo lo q_hi2 q_lo2 d_hi2 d_lo2 vdd 0 mdac
+xota2 ota_inp2 ota_inn2 outp2 outn2 vcm ib_ota2 lo hi vdd 0 cmctl2 cmgate2 ota_cmbreak
+xcompare_hi2 outp2 outn2 lo q_hi2 q_hi_b2 vdd 0 strongarm
+xcompare_lo2 outn2 outp2 lo q_lo2 q_lo_b2 vdd 0 strongarm
+xwire_outp2 outp2 0 cparasitic c=10f
+xwire_outn2 outn2 0 cparasitic c=10f
 vcmpr cmgate2 cmctl2 dc 0 ac 0
 icmpr 0 cmctl2 dc 0 ac 0
 rxp2 xmdac2.xp vcm 1g
@@ -84,11 +97,11 @@ xm_b1 vbt ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u p
 xm_b3 vbref ib vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 xm_dt vbt vbt vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xm_rep vbref vbref vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xm1 foldn inp tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xm2 foldp inn tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xm_t tail vbt vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xm3 foldp ib vdd vdd sg13_lv_pmos w=25u l=0.5u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u
-xm4 foldn ib vdd vdd sg13_lv_pmos w=25u l=0.5u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u
+xm1 foldn inp tail vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xm2 foldp inn tail vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xm_t tail vbt vss vss sg13_lv_nmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+xm3 foldp ib vdd vdd sg13_lv_pmos w=40u l=0.5u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
+xm4 foldn ib vdd vdd sg13_lv_pmos w=40u l=0.5u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
 xm5 outp gbp foldp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xm6 outn gbn foldn vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xb_sfp vdd foldp lsp vss sg13_lv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
@@ -101,8 +114,8 @@ xb_csn gbn lsn vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u 
 xb_csbn gbn vbt vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm7 outp gnp srcp vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xm8 outn gnn srcn vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xm9 srcp cmgate vss vss sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-xm10 srcn cmgate vss vss sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xm9 srcp cmgate vss vss sg13_lv_nmos w=20u l=2u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+xm10 srcn cmgate vss vss sg13_lv_nmos w=20u l=2u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 xc_sfp vss srcp lnp lnp sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 xc_sfbp lnp ib vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xc_csp gnp lnp vss vss sg13_lv_nmos w=0.65u l=2u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u
@@ -115,6 +128,8 @@ xi1p phs_b phs vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1
 xi1n phs_b phs vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2p pha_b pha vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xi2n pha_b pha vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcd1 outp outn cap_cmim w=5.8u l=5.8u
+xcd2 outn outp cap_cmim w=5.8u l=5.8u
 xcc1 outp cmctl cap_cmim w=5.2u l=5.2u
 xcc2 outn cmctl cap_cmim w=5.2u l=5.2u
 xcs1 csp_t csp_b cap_cmim w=5.2u l=5.2u
@@ -133,16 +148,28 @@ xa_csp_b csp_b pha cmctl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 xa_csn_b csn_b pha cmctl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends ota_cmbreak
 
-* DC gain: a second OTA with ideal inputs around vcm and the same CMFB steady state
-ibd ibd 0 10u
+* DC gain: a third OTA driven from bench sources around vcm, with the same CMFB steady state
+xbias3 ib_ota3 ib_cds3 ib_col3 vdd vddhv 0 bias
+xl_cds3 ib_cds3 ib_cds3 vddhv vddhv sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xl_col3 ib_col3 ib_col3 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xwire_ib_ota3 ib_ota3 0 cparasitic c=10f
 vid vid 0 0
-bdp dinp 0 v = v(vcm_s) + v(vid) / 2
-bdn dinn 0 v = v(vcm_s) - v(vid) / 2
-xotad dinp dinn doutp doutn vcm ibd lo hi vdd 0 ota
+bdp dinp_s 0 v = v(vcm_s) + v(vid) / 2
+bdn dinn_s 0 v = v(vcm_s) - v(vid) / 2
+xr_dinp dinp_s dinp 0 rsil w=0.5u l=14.3u b=0
+xr_dinn dinn_s dinn 0 rsil w=0.5u l=14.3u b=0
+xotad dinp dinn doutp doutn vcm ib_ota3 lo hi vdd 0 ota
 bcmd cmsetd 0 v = v(xotad.vbref) + (v(doutp) + v(doutn)) / 2 - v(vcm)
 rcmd cmsetd xotad.cmctl 1g
-xcd1 doutp 0 cparasitic c=100f
-xcd2 doutn 0 cparasitic c=100f
+xcompare_hi3 doutp doutn lo q_hi3 q_hi_b3 vdd 0 strongarm
+xcompare_lo3 doutn doutp lo q_lo3 q_lo_b3 vdd 0 strongarm
+xwire_outp3 doutp 0 cparasitic c=10f
+xwire_outn3 doutn 0 cparasitic c=10f
+
+* The SR latches are bistable with both inputs idle, so the operating point needs a hint.
+.nodeset v(q_hi)=0 v(q_hi_b)=1 v(q_lo)=0 v(q_lo_b)=1
+.nodeset v(q_hi2)=0 v(q_hi_b2)=1 v(q_lo2)=0 v(q_lo_b2)=1
+.nodeset v(q_hi3)=0 v(q_hi_b3)=1 v(q_lo3)=0 v(q_lo_b3)=1
 
 .save v(oap) v(oan) i(vprp) i(vprn) v(doutp) v(doutn) v(cmctl2) i(vcmpr)
 

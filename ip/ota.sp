@@ -5,19 +5,19 @@
 xm_ref ib ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ 10u reference, same 2.5u finger as the fold sources
 xm_b1 vbt ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ 10u into the tail diode
 xm_b3 vbref ib vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 5u into the sink replica
-xm_dt vbt vbt vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ tail diode, 1/3 of the tail
+xm_dt vbt vbt vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ tail diode, 1/6 of the tail
 xm_rep vbref vbref vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ sink replica near the sink density, CMFB reference
 
 * input pair and tail
-xm1 foldn inp tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ gm/Id 19 at 15u, 290 uS at tt
-xm2 foldp inn tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ gm/Id 19 at 15u, 290 uS at tt
-xm_t tail vbt vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ 30u, wide for 0.15 V of headroom at ss
+xm1 foldn inp tail vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ gm/Id 19 at 30u, 570 uS at tt, settles C_AZ in auto-zero
+xm2 foldp inn tail vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ gm/Id 19 at 30u, 570 uS at tt, settles C_AZ in auto-zero
+xm_t tail vbt vss vss sg13_lv_nmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 60u, wide for 0.15 V of headroom at ss
 
 * fold sources and p cascodes
-xm3 foldp ib vdd vdd sg13_lv_pmos w=25u l=0.5u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u $ 23u, wide 2.5u fingers for a low saturation voltage
-xm4 foldn ib vdd vdd sg13_lv_pmos w=25u l=0.5u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u $ 23u, wide 2.5u fingers for a low saturation voltage
-xm5 outp gbp foldp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide for 0.12 V of saturation at 8u, outp to 0.85 V at 1.14 V
-xm6 outn gbn foldn vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide for 0.12 V of saturation at 8u, outp to 0.85 V at 1.14 V
+xm3 foldp ib vdd vdd sg13_lv_pmos w=45u l=0.5u ng=18 as=9.3p ad=8.55p ps=57.44u pd=51.84u $ 45u, 2.5u fingers for a low saturation voltage
+xm4 foldn ib vdd vdd sg13_lv_pmos w=45u l=0.5u ng=18 as=9.3p ad=8.55p ps=57.44u pd=51.84u $ 45u, 2.5u fingers for a low saturation voltage
+xm5 outp gbp foldp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide for 0.12 V of saturation, outp to 0.85 V at 1.14 V
+xm6 outn gbn foldn vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide for 0.12 V of saturation, outp to 0.85 V at 1.14 V
 
 * p cascode boost: follower then common source
 xb_sfp vdd foldp lsp vss sg13_lv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u $ with xb_csp, holds the fold node 0.15 V below vdd
@@ -32,8 +32,8 @@ xb_csbn gbn vbt vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u 
 * n cascodes and sinks
 xm7 outp gnp srcp vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ weak inversion for swing, 0.12 V of saturation at tt
 xm8 outn gnn srcn vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ weak inversion for swing, 0.12 V of saturation at tt
-xm9 srcp cmctl vss vss sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 8u, 0.13 V of saturation, L 2u for output resistance
-xm10 srcn cmctl vss vss sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 8u, 0.13 V of saturation, L 2u for output resistance
+xm9 srcp cmctl vss vss sg13_lv_nmos w=30u l=2u ng=15 as=6p ad=6p ps=38u pd=38u $ 15u, the falling output slews on it; L 2u for output resistance
+xm10 srcn cmctl vss vss sg13_lv_nmos w=30u l=2u ng=15 as=6p ad=6p ps=38u pd=38u $ 15u, the falling output slews on it; L 2u for output resistance
 
 * n cascode boost: p follower then n common source
 * The follower's body is tied to its source: with the body on vdd its Vsg would pull srcp below
@@ -52,6 +52,12 @@ xi1p phs_b phs vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1
 xi1n phs_b phs vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2p pha_b pha vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xi2n pha_b pha vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* differential load
+* Sets the bandwidth, and with it the sampled noise in amplification. The two plates alternate so that
+* both outputs see the same bottom-plate parasitic.
+xcd1 outp outn cap_cmim w=7.1u l=7.1u $ 75f
+xcd2 outn outp cap_cmim w=7.1u l=7.1u $ 75f
 
 * CMFB capacitors
 xcc1 outp cmctl cap_cmim w=5.2u l=5.2u
