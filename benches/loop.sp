@@ -100,8 +100,8 @@ xm_rep vbref vbref vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.1
 xm1 foldn inp tail vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xm2 foldp inn tail vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xm_t tail vbt vss vss sg13_lv_nmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
-xm3 foldp ib vdd vdd sg13_lv_pmos w=40u l=0.5u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
-xm4 foldn ib vdd vdd sg13_lv_pmos w=40u l=0.5u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
+xm3 foldp ib vdd vdd sg13_lv_pmos w=45u l=0.5u ng=18 as=9.3p ad=8.55p ps=57.44u pd=51.84u
+xm4 foldn ib vdd vdd sg13_lv_pmos w=45u l=0.5u ng=18 as=9.3p ad=8.55p ps=57.44u pd=51.84u
 xm5 outp gbp foldp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xm6 outn gbn foldn vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xb_sfp vdd foldp lsp vss sg13_lv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
@@ -114,8 +114,8 @@ xb_csn gbn lsn vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u 
 xb_csbn gbn vbt vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm7 outp gnp srcp vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xm8 outn gnn srcn vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xm9 srcp cmgate vss vss sg13_lv_nmos w=20u l=2u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xm10 srcn cmgate vss vss sg13_lv_nmos w=20u l=2u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+xm9 srcp cmgate vss vss sg13_lv_nmos w=30u l=2u ng=15 as=6p ad=6p ps=38u pd=38u
+xm10 srcn cmgate vss vss sg13_lv_nmos w=30u l=2u ng=15 as=6p ad=6p ps=38u pd=38u
 xc_sfp vss srcp lnp lnp sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 xc_sfbp lnp ib vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xc_csp gnp lnp vss vss sg13_lv_nmos w=0.65u l=2u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u
@@ -128,8 +128,8 @@ xi1p phs_b phs vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1
 xi1n phs_b phs vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2p pha_b pha vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xi2n pha_b pha vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcd1 outp outn cap_cmim w=5.8u l=5.8u
-xcd2 outn outp cap_cmim w=5.8u l=5.8u
+xcd1 outp outn cap_cmim w=7.1u l=7.1u
+xcd2 outn outp cap_cmim w=7.1u l=7.1u
 xcc1 outp cmctl cap_cmim w=5.2u l=5.2u
 xcc2 outn cmctl cap_cmim w=5.2u l=5.2u
 xcs1 csp_t csp_b cap_cmim w=5.2u l=5.2u
