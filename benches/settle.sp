@@ -94,14 +94,32 @@ x3 dark_s high_s clk_s amp_s first_s low_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vd
 x4 half_s high_s clk_s amp_s first_s low_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vddhv op4 on4 ip4 in4 pha4 copy
 
 * Without a path to ground on the capacitor-only nodes the operating point fails at some corners.
-* 1e12 ohm on every node is a time constant of seconds on C_AZ.
-.option rshunt=1e12
+* 1e11 ohm on every node moves a summing node by a few microvolts in the run.
+.option rshunt=1e11
 
-* The SR latches are bistable with both inputs idle, so the operating point needs a hint.
+* Latches hold their state in the opening amplifying clock (comparator SR latches, decision and
+* force hold latches, the cycle-1 flag) and so does the bias start-up latch, so the operating point
+* gets their state after a conversion as a hint.
 .nodeset v(x1.q_hi)=0 v(x1.q_hi_b)=1 v(x1.q_lo)=0 v(x1.q_lo_b)=1
 .nodeset v(x2.q_hi)=0 v(x2.q_hi_b)=1 v(x2.q_lo)=0 v(x2.q_lo_b)=1
 .nodeset v(x3.q_hi)=0 v(x3.q_hi_b)=1 v(x3.q_lo)=0 v(x3.q_lo_b)=1
 .nodeset v(x4.q_hi)=0 v(x4.q_hi_b)=1 v(x4.q_lo)=0 v(x4.q_lo_b)=1
+.nodeset v(x1.xmdac.d_hi_m)=0 v(x1.xmdac.d_hi_mb)=1 v(x1.d_hi)=0 v(x1.xmdac.d_lo_m)=0 v(x1.xmdac.d_lo_mb)=1 v(x1.d_lo)=0
+.nodeset v(x1.xmdac.force_en_m)=0 v(x1.xmdac.force_en_mb)=1 v(x1.xmdac.force_en_h)=0 v(x1.xmdac.force_d_m)=0 v(x1.xmdac.force_d_mb)=1 v(x1.xmdac.force_d_h)=0
+.nodeset v(x1.xphases.cycle_one)=0 v(x1.xphases.cycle_one_n)=1
+.nodeset v(x2.xmdac.d_hi_m)=0 v(x2.xmdac.d_hi_mb)=1 v(x2.d_hi)=0 v(x2.xmdac.d_lo_m)=0 v(x2.xmdac.d_lo_mb)=1 v(x2.d_lo)=0
+.nodeset v(x2.xmdac.force_en_m)=0 v(x2.xmdac.force_en_mb)=1 v(x2.xmdac.force_en_h)=0 v(x2.xmdac.force_d_m)=0 v(x2.xmdac.force_d_mb)=1 v(x2.xmdac.force_d_h)=0
+.nodeset v(x2.xphases.cycle_one)=0 v(x2.xphases.cycle_one_n)=1
+.nodeset v(x3.xmdac.d_hi_m)=0 v(x3.xmdac.d_hi_mb)=1 v(x3.d_hi)=0 v(x3.xmdac.d_lo_m)=0 v(x3.xmdac.d_lo_mb)=1 v(x3.d_lo)=0
+.nodeset v(x3.xmdac.force_en_m)=0 v(x3.xmdac.force_en_mb)=1 v(x3.xmdac.force_en_h)=0 v(x3.xmdac.force_d_m)=0 v(x3.xmdac.force_d_mb)=1 v(x3.xmdac.force_d_h)=0
+.nodeset v(x3.xphases.cycle_one)=0 v(x3.xphases.cycle_one_n)=1
+.nodeset v(x4.xmdac.d_hi_m)=0 v(x4.xmdac.d_hi_mb)=1 v(x4.d_hi)=0 v(x4.xmdac.d_lo_m)=0 v(x4.xmdac.d_lo_mb)=1 v(x4.d_lo)=0
+.nodeset v(x4.xmdac.force_en_m)=0 v(x4.xmdac.force_en_mb)=1 v(x4.xmdac.force_en_h)=0 v(x4.xmdac.force_d_m)=0 v(x4.xmdac.force_d_mb)=1 v(x4.xmdac.force_d_h)=0
+.nodeset v(x4.xphases.cycle_one)=0 v(x4.xphases.cycle_one_n)=1
+.nodeset v(x1.xbias.sense)=0 v(x1.xbias.enable)=1
+.nodeset v(x2.xbias.sense)=0 v(x2.xbias.enable)=1
+.nodeset v(x3.xbias.sense)=0 v(x3.xbias.enable)=1
+.nodeset v(x4.xbias.sense)=0 v(x4.xbias.enable)=1
 
 .save v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) v(op4) v(on4)
 + v(ip1) v(in1) v(ip2) v(in2) v(ip3) v(in3) v(ip4) v(in4) v(pha1) v(pha2) v(pha3) v(pha4)
