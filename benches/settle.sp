@@ -98,28 +98,29 @@ x4 half_s high_s clk_s amp_s first_s low_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vd
 .option rshunt=1e11
 
 * Latches hold their state in the opening amplifying clock (comparator SR latches, decision and
-* force hold latches, the cycle-1 flag) and so does the bias start-up latch, so the operating point
-* gets their state after a conversion as a hint.
-.nodeset v(x1.q_hi)=0 v(x1.q_hi_b)=1 v(x1.q_lo)=0 v(x1.q_lo_b)=1
-.nodeset v(x2.q_hi)=0 v(x2.q_hi_b)=1 v(x2.q_lo)=0 v(x2.q_lo_b)=1
-.nodeset v(x3.q_hi)=0 v(x3.q_hi_b)=1 v(x3.q_lo)=0 v(x3.q_lo_b)=1
-.nodeset v(x4.q_hi)=0 v(x4.q_hi_b)=1 v(x4.q_lo)=0 v(x4.q_lo_b)=1
-.nodeset v(x1.xmdac.d_hi_m)=0 v(x1.xmdac.d_hi_mb)=1 v(x1.d_hi)=0 v(x1.xmdac.d_lo_m)=0 v(x1.xmdac.d_lo_mb)=1 v(x1.d_lo)=0
-.nodeset v(x1.xmdac.force_en_m)=0 v(x1.xmdac.force_en_mb)=1 v(x1.xmdac.force_en_h)=0 v(x1.xmdac.force_d_m)=0 v(x1.xmdac.force_d_mb)=1 v(x1.xmdac.force_d_h)=0
-.nodeset v(x1.xphases.cycle_one)=0 v(x1.xphases.cycle_one_n)=1
-.nodeset v(x2.xmdac.d_hi_m)=0 v(x2.xmdac.d_hi_mb)=1 v(x2.d_hi)=0 v(x2.xmdac.d_lo_m)=0 v(x2.xmdac.d_lo_mb)=1 v(x2.d_lo)=0
-.nodeset v(x2.xmdac.force_en_m)=0 v(x2.xmdac.force_en_mb)=1 v(x2.xmdac.force_en_h)=0 v(x2.xmdac.force_d_m)=0 v(x2.xmdac.force_d_mb)=1 v(x2.xmdac.force_d_h)=0
-.nodeset v(x2.xphases.cycle_one)=0 v(x2.xphases.cycle_one_n)=1
-.nodeset v(x3.xmdac.d_hi_m)=0 v(x3.xmdac.d_hi_mb)=1 v(x3.d_hi)=0 v(x3.xmdac.d_lo_m)=0 v(x3.xmdac.d_lo_mb)=1 v(x3.d_lo)=0
-.nodeset v(x3.xmdac.force_en_m)=0 v(x3.xmdac.force_en_mb)=1 v(x3.xmdac.force_en_h)=0 v(x3.xmdac.force_d_m)=0 v(x3.xmdac.force_d_mb)=1 v(x3.xmdac.force_d_h)=0
-.nodeset v(x3.xphases.cycle_one)=0 v(x3.xphases.cycle_one_n)=1
-.nodeset v(x4.xmdac.d_hi_m)=0 v(x4.xmdac.d_hi_mb)=1 v(x4.d_hi)=0 v(x4.xmdac.d_lo_m)=0 v(x4.xmdac.d_lo_mb)=1 v(x4.d_lo)=0
-.nodeset v(x4.xmdac.force_en_m)=0 v(x4.xmdac.force_en_mb)=1 v(x4.xmdac.force_en_h)=0 v(x4.xmdac.force_d_m)=0 v(x4.xmdac.force_d_mb)=1 v(x4.xmdac.force_d_h)=0
-.nodeset v(x4.xphases.cycle_one)=0 v(x4.xphases.cycle_one_n)=1
-.nodeset v(x1.xbias.sense)=0 v(x1.xbias.enable)=1
-.nodeset v(x2.xbias.sense)=0 v(x2.xbias.enable)=1
-.nodeset v(x3.xbias.sense)=0 v(x3.xbias.enable)=1
-.nodeset v(x4.xbias.sense)=0 v(x4.xbias.enable)=1
+* force hold latches, the cycle-1 flag) and so does the bias start-up latch. As hints they still left
+* the operating point failing at some corners, so they are held at their state after a conversion
+* while it is found and released when the run starts.
+.ic v(x1.q_hi)=0 v(x1.q_hi_b)=1 v(x1.q_lo)=0 v(x1.q_lo_b)=1
+.ic v(x2.q_hi)=0 v(x2.q_hi_b)=1 v(x2.q_lo)=0 v(x2.q_lo_b)=1
+.ic v(x3.q_hi)=0 v(x3.q_hi_b)=1 v(x3.q_lo)=0 v(x3.q_lo_b)=1
+.ic v(x4.q_hi)=0 v(x4.q_hi_b)=1 v(x4.q_lo)=0 v(x4.q_lo_b)=1
+.ic v(x1.xmdac.d_hi_m)=0 v(x1.xmdac.d_hi_mb)=1 v(x1.d_hi)=0 v(x1.xmdac.d_lo_m)=0 v(x1.xmdac.d_lo_mb)=1 v(x1.d_lo)=0
+.ic v(x1.xmdac.force_en_m)=0 v(x1.xmdac.force_en_mb)=1 v(x1.xmdac.force_en_h)=0 v(x1.xmdac.force_d_m)=0 v(x1.xmdac.force_d_mb)=1 v(x1.xmdac.force_d_h)=0
+.ic v(x1.xphases.cycle_one)=0 v(x1.xphases.cycle_one_n)=1
+.ic v(x2.xmdac.d_hi_m)=0 v(x2.xmdac.d_hi_mb)=1 v(x2.d_hi)=0 v(x2.xmdac.d_lo_m)=0 v(x2.xmdac.d_lo_mb)=1 v(x2.d_lo)=0
+.ic v(x2.xmdac.force_en_m)=0 v(x2.xmdac.force_en_mb)=1 v(x2.xmdac.force_en_h)=0 v(x2.xmdac.force_d_m)=0 v(x2.xmdac.force_d_mb)=1 v(x2.xmdac.force_d_h)=0
+.ic v(x2.xphases.cycle_one)=0 v(x2.xphases.cycle_one_n)=1
+.ic v(x3.xmdac.d_hi_m)=0 v(x3.xmdac.d_hi_mb)=1 v(x3.d_hi)=0 v(x3.xmdac.d_lo_m)=0 v(x3.xmdac.d_lo_mb)=1 v(x3.d_lo)=0
+.ic v(x3.xmdac.force_en_m)=0 v(x3.xmdac.force_en_mb)=1 v(x3.xmdac.force_en_h)=0 v(x3.xmdac.force_d_m)=0 v(x3.xmdac.force_d_mb)=1 v(x3.xmdac.force_d_h)=0
+.ic v(x3.xphases.cycle_one)=0 v(x3.xphases.cycle_one_n)=1
+.ic v(x4.xmdac.d_hi_m)=0 v(x4.xmdac.d_hi_mb)=1 v(x4.d_hi)=0 v(x4.xmdac.d_lo_m)=0 v(x4.xmdac.d_lo_mb)=1 v(x4.d_lo)=0
+.ic v(x4.xmdac.force_en_m)=0 v(x4.xmdac.force_en_mb)=1 v(x4.xmdac.force_en_h)=0 v(x4.xmdac.force_d_m)=0 v(x4.xmdac.force_d_mb)=1 v(x4.xmdac.force_d_h)=0
+.ic v(x4.xphases.cycle_one)=0 v(x4.xphases.cycle_one_n)=1
+.ic v(x1.xbias.sense)=0 v(x1.xbias.enable)=1
+.ic v(x2.xbias.sense)=0 v(x2.xbias.enable)=1
+.ic v(x3.xbias.sense)=0 v(x3.xbias.enable)=1
+.ic v(x4.xbias.sense)=0 v(x4.xbias.enable)=1
 
 .save v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) v(op4) v(on4)
 + v(ip1) v(in1) v(ip2) v(in2) v(ip3) v(in3) v(ip4) v(in4) v(pha1) v(pha2) v(pha3) v(pha4)
