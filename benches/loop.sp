@@ -166,10 +166,18 @@ xcompare_lo3 doutn doutp lo q_lo3 q_lo_b3 vdd 0 strongarm
 xwire_outp3 doutp 0 cparasitic c=10f
 xwire_outn3 doutn 0 cparasitic c=10f
 
-* The SR latches are bistable with both inputs idle, so the operating point needs a hint.
+* The comparators' SR latches, the mdac's hold latches and the bias start-up latch are bistable in
+* this static state, so the operating point gets their state in a conversion as a hint.
 .nodeset v(q_hi)=0 v(q_hi_b)=1 v(q_lo)=0 v(q_lo_b)=1
 .nodeset v(q_hi2)=0 v(q_hi_b2)=1 v(q_lo2)=0 v(q_lo_b2)=1
 .nodeset v(q_hi3)=0 v(q_hi_b3)=1 v(q_lo3)=0 v(q_lo_b3)=1
+.nodeset v(xmdac.d_hi_m)=0 v(xmdac.d_hi_mb)=1 v(xmdac.d_lo_m)=0 v(xmdac.d_lo_mb)=1
+.nodeset v(xmdac.force_en_m)=1 v(xmdac.force_en_mb)=0 v(xmdac.force_d_m)=0 v(xmdac.force_d_mb)=1
+.nodeset v(xmdac2.d_hi_m)=0 v(xmdac2.d_hi_mb)=1 v(xmdac2.d_lo_m)=0 v(xmdac2.d_lo_mb)=1
+.nodeset v(xmdac2.force_en_m)=1 v(xmdac2.force_en_mb)=0 v(xmdac2.force_d_m)=0 v(xmdac2.force_d_mb)=1
+.nodeset v(xbias1.sense)=0 v(xbias1.enable)=1
+.nodeset v(xbias2.sense)=0 v(xbias2.enable)=1
+.nodeset v(xbias3.sense)=0 v(xbias3.enable)=1
 
 .save v(oap) v(oan) i(vprp) i(vprn) v(doutp) v(doutn) v(cmctl2) i(vcmpr)
 
