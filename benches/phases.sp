@@ -19,11 +19,11 @@ xrfirst first_src first 0 rsil w=0.5u l=14.3u b=0
 xdut clk amp first rst smp az ser tie phx phs t1x pha pa1 strobe vdd 0 phase_gen
 
 * estimated gate loads of mdac, ota and the two comparators
-xcrst rst 0 cparasitic c=100f
+xcrst rst 0 cparasitic c=110f
 xcsmp smp 0 cparasitic c=60f
-xcaz az 0 cparasitic c=80f
-xcser ser 0 cparasitic c=60f
-xctie tie 0 cparasitic c=60f
+xcaz az 0 cparasitic c=105f
+xcser ser 0 cparasitic c=80f
+xctie tie 0 cparasitic c=75f
 xcphx phx 0 cparasitic c=80f
 xcphs phs 0 cparasitic c=80f
 xct1x t1x 0 cparasitic c=60f

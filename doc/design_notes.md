@@ -106,6 +106,36 @@ Tian probes at the output pins see only the common-mode return through the mdac 
 so the operating point left the CMFB unconverged. The bench sets that node's operating point through 1 Gohm from
 its refreshed steady state.
 
+**The full-scale first residue was 2.67 mV short at ss_cold and -20 C (settle).** The input devices above vdd were
+not the cause. A sweep of V_O in a one-copy deck showed 3 mV of error already at V_O = 1.10 V, and the largest
+error at V_O = 0.8 V (4.56 mV, against 0.22 mV at 85 C). At 1.14 V and -20 C the mid-rail transmission gates
+barely conduct: C2's bottom-plate hold to VCM at EG low (0.5u/1u) and the P-to-N tie (3u/6u) still carried the
+differential part of the sampling kick when the tie opened. Widening the hold four times took the error at
+V_O = 0.8 V from 4.56 to 0.88 mV, and widening the tie alone took it to 2.14 mV. The hold is now 2u/4u and the tie
+6u/12u, and with the plates reset to VRP and VRN the N side no longer moves. A systematic full-scale error of 0.33
+to 1.05 mV remains at every corner, about the same at -20 C and 85 C, and growing with x at ss_cold 85 C (0.74 mV
+at V_O = 1.0 V, 1.15 mV at 1.1875 V). Its cause is not found yet (row full_scale_residue, pending).
+
+**Twice the input-pair current did not lower the OTA's amplification noise (noise).** The term went from 338 to
+354 uV, because the sampled noise goes as n_f kT / (beta C) and not with gm, and the wider pair lowered beta. A
+150 fF differential load across the outputs brought it to 253 uV, and widening the C2 flip-around switches from
+6u/12u to 12u/24u, the largest contributors in a .noise breakdown, brought it to 236 uV. The final 227 uV (with
+15 uA sinks) still misses the 210 uV allocation.
+
+**Settling was 39.6 ns at ss_cold and -20 C after the load was added (settle).** The falling output slews on the
+cascode-branch current, 6.9 uA at ss_cold for 10 uA nominal, so the first 15 ns were slew. Sinks and fold sources
+at 15 and 45 uA gave 34.4 ns, at the cost of some noise factor (auto_zero from 142 to 148 uV).
+
+**The settle bench's operating point failed at some corners once the phase generator and comparators were in
+(settle).** The SR, hold, force and cycle-1 latches and the bias start-up latch are bistable in the opening
+amplifying clock, and the summing nodes, C_AZ plates and CMFB node have no DC path. Nodesets and rshunt = 1e12
+fixed some corners but not others; .ic on the latches with rshunt = 1e11 converged at all six corner and
+temperature points in op-only runs, but ff_hot at -20 C still fails in the transient.
+
+**The loop bench lands in a low-gain state at ss_cold and -20 C (loop).** The operating point falls back to a
+transient one with 22 dB of DC loop gain, where a healthy point gives 75 dB. Nodesets on the mdac and bias latches
+did not fix it, so that point's phase margin is not taken.
+
 ## Converter timing
 
 **The first channel run rejected its calibration (channel, tt).** With d1 forced to 0 the tail read
