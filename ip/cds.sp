@@ -80,7 +80,7 @@ xca2_32 sum fb cap_cmim w=8.2u l=8.2u
 xs1a vo g1 ainn vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unity gain, small for low charge injection
 xs1b sum g1 vrefc vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds sum at vrefc, same size as xs1a
 xs1c fb g1 vrefc vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties C_A2
-xs2 fb g2 vo vss sg13_hv_nmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ inside the loop, about 330 ohm at 1.25 V output, its pole well above 200 MHz with C_A2
+xs2 fb g2 vo vss sg13_hv_nmos w=48u l=0.45u ng=4 as=12.7p ad=9.1p ps=74.1u pd=49.5u $ inside the loop, its thermal noise reaches V_O almost unfiltered, so it is wide
 
 * charge-injection dummies
 * Each s1 switch leaves about 1 fC on its high-impedance side when it opens, some 1.5 mV at vo apiece. A shorted
@@ -91,10 +91,11 @@ xd1a ainn g1b ainn vss sg13_hv_nmos w=0.25u l=0.45u ng=1 as=0.085p ad=0.085p ps=
 xd1b sum g1b sum vss sg13_hv_nmos w=0.25u l=0.45u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u $ half of xs1b
 xd1c fb g1b fb vss sg13_hv_nmos w=0.25u l=0.45u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u $ half of xs1c
 
-* column load, 20 uA from the 10 uA on ib_col
+* column load, 30 uA from the 10 uA on ib_col
 xmcd ib_col ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Vgs about 0.9 V at 10 uA
 xmcl1 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of xmcd, Vdsat about 0.3 V at the lowest column level
-xmcl2 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second unit
+xmcl2 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcl3 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ third unit, so the follower recovers from the sampling kick within the sub-phase at ss_cold
 
 * output clamp
 * vo drives only the sensor's gate, because any current drawn from vo near the top of the range costs the
@@ -135,9 +136,9 @@ xmn1pc g1 g2 n1b vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u
 xmn1na g1 xfer vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn1nb g1 pgb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn1nc g1 g2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn2pa n2a xferb vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2pb n2b pgb n2a vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2pc g2 g1 n2b vddhv sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2pa n2a xferb vddhv vddhv sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn2pb n2b pgb n2a vddhv sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn2pc g2 g1 n2b vddhv sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmn2na g2 xferb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn2nb g2 pgb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn2nc g2 g1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
