@@ -91,11 +91,11 @@ xd1a ainn g1b ainn vss sg13_hv_nmos w=0.25u l=0.45u ng=1 as=0.085p ad=0.085p ps=
 xd1b sum g1b sum vss sg13_hv_nmos w=0.25u l=0.45u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u $ half of xs1b
 xd1c fb g1b fb vss sg13_hv_nmos w=0.25u l=0.45u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u $ half of xs1c
 
-* column load, 30 uA from the 10 uA on ib_col
+* column load, 25 uA from the 10 uA on ib_col
 xmcd ib_col ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Vgs about 0.9 V at 10 uA
 xmcl1 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of xmcd, Vdsat about 0.3 V at the lowest column level
 xmcl2 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmcl3 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ third unit, so the follower recovers from the sampling kick within the sub-phase at ss_cold
+xmcl3 pix ib_col vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half unit, so the follower recovers from the sampling kick within the sub-phase at ss_cold
 
 * output clamp
 * vo drives only the sensor's gate, because any current drawn from vo near the top of the range costs the
