@@ -80,7 +80,7 @@ xca2_32 sum fb cap_cmim w=8.2u l=8.2u
 xs1a vo g1 ainn vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unity gain, small for low charge injection
 xs1b sum g1 vrefc vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds sum at vrefc, same size as xs1a
 xs1c fb g1 vrefc vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties C_A2
-xs2 fb g2 vo vss sg13_hv_nmos w=48u l=0.45u ng=4 as=12.7p ad=9.1p ps=74.1u pd=49.5u $ inside the loop, its thermal noise reaches V_O almost unfiltered, so it is wide
+xs2 fb g2 vo vss sg13_hv_nmos w=48u l=0.45u ng=4 as=12.7p ad=9.1p ps=74.1u pd=49.5u $ wide because its thermal noise reaches V_O almost unfiltered from inside the loop
 
 * charge-injection dummies
 * Each s1 switch leaves about 1 fC on its high-impedance side when it opens, some 1.5 mV at vo apiece. A shorted
@@ -138,7 +138,7 @@ xmn1nb g1 pgb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68
 xmn1nc g1 g2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn2pa n2a xferb vddhv vddhv sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmn2pb n2b pgb n2a vddhv sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn2pc g2 g1 n2b vddhv sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn2pc g2 g1 n2b vddhv sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pull-up stack twice the g1 side, for the wider S2 gate
 xmn2na g2 xferb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn2nb g2 pgb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn2nc g2 g1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

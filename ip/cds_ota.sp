@@ -6,8 +6,8 @@
 xmb ib ib vddhv vddhv sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ diode for the tail and bias copies
 
 * bias filter
-* The bias block's own noise on ib reached V_O through the tail, sink and boost copies, about half the
-* amplifier's sampled noise. The copies sit behind an RC near 0.6 MHz, which carries no DC current.
+* The bias block's noise on ib reached V_O through the tail, sink and boost copies and made a quarter of
+* the amplifier's sampled noise power. The copies sit behind an RC pole near 0.5 MHz, which carries no DC.
 xrf ib ib_filtered vss rhigh w=0.5u l=40u b=0 $ about 110 kohm
 xcf ib_filtered vddhv cap_cmim w=40u l=40u $ about 2.4 pF
 
