@@ -10,12 +10,14 @@ CORNER ?= tt
 all: rtl
 
 # controller for the ngspice co-simulation
-# Transistor runs calibrate on two pairs to keep the channel bench short; silicon keeps the default of 1024.
+# Transistor runs calibrate on two pairs and idle only as long as the OTA input common mode needs, to keep the
+# channel bench short; silicon keeps the defaults of 1024 pairs and 64 idle clocks.
+IDLE_CLOCKS ?= 64
 rtl: build/rtl/igula_ctrl.vvp build/rtl/fpn_sequence.vvp build/rtl/power_sequence.vvp build/rtl/convert_sequence.vvp
 
-build/rtl/igula_ctrl.vvp: rtl/igula_ctrl.sv
+build/rtl/igula_ctrl.vvp: rtl/igula_ctrl.sv Makefile
 	mkdir -p build/rtl
-	$(IVERILOG) -g2012 -P igula_ctrl.PAIRS=2 -o $@ $<
+	$(IVERILOG) -g2012 -P igula_ctrl.PAIRS=2 -P igula_ctrl.IDLE_CLOCKS=$(IDLE_CLOCKS) -o $@ $<
 
 # bench sequencers of the short runs
 # The fpn run idles only 8 clocks: it is repeated for every mismatch sample.

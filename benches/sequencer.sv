@@ -45,9 +45,9 @@ module sequencer #(
 
     if (!rst_n) begin
     end else if (now < IDLE) begin
-      // idle conversions of VCAL
+      // idle VCAL steps, an auto-zero in every cycle as the controller idles
       amp = now[0];
-      first = now % 20 < 2;
+      first = 1'b1;
       sel_vcal = 1'b1;
     end else if (MODE == 0) begin
       cds_start = IDLE;

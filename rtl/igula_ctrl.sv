@@ -2,10 +2,12 @@
 
 // Igula column controller. It runs the cyclic converter one clock at a time (a sampling clock, then an
 // amplifying clock, per cycle), times the CDS switches around each conversion, and rebuilds each pixel code
-// from its signed digits with the stored radix. After reset it idles the converter, converts VCAL in pairs
-// with the first digit forced to 0 and to +1, and solves the radix from the difference of the tails by
-// fixed-point Newton steps. The tail differences are summed separately over the first and the second half
-// of the pairs; a radix outside the window, or a half that strays from the solved radix, makes it calibrate again.
+// from its signed digits with the stored radix. After reset, and before a calibration that CAL requests, it
+// idles the converter on one-cycle VCAL steps, each with its own auto-zero. It then converts VCAL in pairs with
+// the first digit forced to 0 and to +1, each conversion after one discarded VCAL cycle, and solves the radix
+// from the difference of the tails by fixed-point Newton steps. The tail differences are summed separately over
+// the first and the second half of the pairs; a radix outside the window, or a half that strays from the solved
+// radix, makes it calibrate again.
 module igula_ctrl #(
     parameter int PAIRS = 1024,
     parameter int IDLE_CLOCKS = 64,
@@ -42,6 +44,7 @@ module igula_ctrl #(
   localparam int NEWTON_STEPS = 3;
   localparam int WIDE = FRAC + 20;
   localparam int COUNT = $clog2(PAIRS) + 3;
+  localparam int IDLE_BITS = $clog2(IDLE_CLOCKS + 1);
 
   localparam logic [FRAC-1:0] U_START = FRAC'(1 << (FRAC - 1));
   localparam logic [FRAC-1:0] U_LOW = FRAC'(((1 << FRAC) * 10 + 10) / 21);  // 1/2.1
@@ -77,7 +80,7 @@ module igula_ctrl #(
 
   logic converting;
   logic [4:0] step;  // clock within the conversion: cycle = step/2 + 1, amplifying when odd
-  logic [6:0] idle_count;
+  logic [IDLE_BITS-1:0] idle_count;
   logic [$clog2(CONVERSIONS+1)-1:0] conversion;  // even: d1 forced to 0, odd: to +1
   logic [1:0] attempt;
   logic eg_held;
@@ -85,7 +88,8 @@ module igula_ctrl #(
   logic pixel_pending;  // V_O holds a pixel from a finished CDS
 
   wire [4:0] cycle = 5'(step >> 1) + 5'd1;
-  wire [4:0] last_step = 5'((kind == KIND_CAL ? CAL_CYCLES : PIXEL_CYCLES) * 2 - 1);
+  // an idle conversion is a single VCAL cycle: an input step and one amplifying clock
+  wire [4:0] last_step = kind == KIND_CAL ? 5'(CAL_CYCLES * 2 - 1) : kind == KIND_PIXEL ? 5'(PIXEL_CYCLES * 2 - 1) : 5'd1;
   wire conversion_end = converting && step == last_step;
   wire radix_usable = cal_done || cal_fail;
 
@@ -204,7 +208,7 @@ module igula_ctrl #(
       kind <= KIND_IDLE;
       converting <= 1'b0;
       step <= 5'd0;
-      idle_count <= 7'd0;
+      idle_count <= '0;
       conversion <= '0;
       attempt <= 2'd0;
       eg_held <= 1'b0;
@@ -291,25 +295,30 @@ module igula_ctrl #(
 
       case (state)
         IDLE_RUN: begin
-          // idle conversions of VCAL keep the residues in range while the loops settle
+          // The common mode of the floating C_AZ pair is refreshed only by an auto-zero, so the idle auto-zeros
+          // in every cycle while the loops settle.
           converting <= 1'b1;
-          idle_count <= idle_count + 7'd1;
-          if (idle_count == 7'(IDLE_CLOCKS - 1)) begin
+          if (converting) idle_count <= idle_count + 1'b1;
+          if (conversion_end && idle_count >= IDLE_BITS'(IDLE_CLOCKS - 1)) begin
             state <= CALIBRATE;
             for (int half = 0; half < 2; half++) for (int k = 0; k < TAIL; k++) tail_sum[half][k] <= '0;
-            kind <= KIND_CAL;
+            kind <= KIND_IDLE;
             step <= 5'd0;
             conversion <= '0;
           end
         end
 
+        // each calibration conversion follows a discarded VCAL cycle, so its auto-zero starts from +VR/4
         CALIBRATE:
         if (conversion_end) begin
-          if (conversion == CONVERSIONS - 1) begin
+          if (kind == KIND_IDLE) begin
+            kind <= KIND_CAL;
+          end else if (conversion == CONVERSIONS - 1) begin
             converting <= 1'b0;
             kind <= KIND_IDLE;
             state <= CAL_TAIL;
           end else begin
+            kind <= KIND_IDLE;
             conversion <= conversion + 1'b1;
           end
         end
@@ -389,8 +398,8 @@ module igula_ctrl #(
             end else begin
               attempt <= attempt + 2'd1;
               state <= CALIBRATE;
-            for (int half = 0; half < 2; half++) for (int k = 0; k < TAIL; k++) tail_sum[half][k] <= '0;
-              kind <= KIND_CAL;
+              for (int half = 0; half < 2; half++) for (int k = 0; k < TAIL; k++) tail_sum[half][k] <= '0;
+              kind <= KIND_IDLE;
               converting <= 1'b1;
               step <= 5'd0;
               conversion <= '0;
@@ -407,12 +416,11 @@ module igula_ctrl #(
             attempt <= 2'd0;
             pixel_pending <= 1'b0;
             s2 <= 1'b0;
-            state <= CALIBRATE;
-            for (int half = 0; half < 2; half++) for (int k = 0; k < TAIL; k++) tail_sum[half][k] <= '0;
-            kind <= KIND_CAL;
+            state <= IDLE_RUN;
+            idle_count <= '0;
+            kind <= KIND_IDLE;
             converting <= 1'b1;
             step <= 5'd0;
-            conversion <= '0;
           end else if (start && radix_usable) begin
             kind <= KIND_PIXEL;
             converting <= 1'b1;

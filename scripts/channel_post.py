@@ -51,6 +51,28 @@ def recursion_figures(table, conversions):
             "residue_err_max_mv": float(np.max(np.abs(residual))) * 1e3}
 
 
+def common_mode(table, start, end):
+    """OTA input common mode 2 ns before the end of every amplifying clock from start to end."""
+    time = measure.column(table, "time")
+    amp_ends = measure.crossings(time, measure.column(table, "amp"), THRESHOLD, False)
+    amp_ends = amp_ends[(amp_ends > start) & (amp_ends <= end)]
+    return (measure.value_at(time, measure.column(table, "xcol.ota_inp"), amp_ends - 2e-9)
+            + measure.value_at(time, measure.column(table, "xcol.ota_inn"), amp_ends - 2e-9)) / 2
+
+
+def common_mode_figures(table, found, last):
+    """Mean OTA input common mode of each calibration conversion, and its largest step within a pair."""
+    means = []
+    for one in last:
+        following = [other["start"] for other in found if other["start"] > one["start"]]
+        end = following[0] if following else measure.column(table, "time")[-1]
+        means.append(float(np.mean(common_mode(table, one["start"], end))))
+    for number, mean in enumerate(means, start=1):
+        print(f"calibration conversion {number}: OTA input common mode {(mean - VCM) * 1e3:+.2f} mV from VCM")
+    steps = [abs(plus - zero) for zero, plus in zip(means[::2], means[1::2])]
+    return {"cm_step_mv": max(steps) * 1e3}
+
+
 def pair_figures(pairs):
     """Radix of each pair alone and their spread in percent of the mean."""
     single = [measure.radix_from_pairs([pair]) for pair in pairs]
@@ -73,6 +95,7 @@ def figures(table):
         if len(forced) >= 2 * PAIRS:
             last = last_attempt(forced)
             values.update(pair_figures(calibration_pairs(last)))
+            values.update(common_mode_figures(table, found, last))
             values.update(recursion_figures(table, last))
         return values
     last = last_attempt(forced)
@@ -101,13 +124,11 @@ def figures(table):
     rebuilt = [measure.reconstruct(found[number]["digits"][:10], radix) for number in pixel[: len(codes)]]
 
     # OTA input common mode at the end of every amplifying clock of the pixel conversions
-    amp_ends = measure.crossings(time, measure.column(table, "amp"), THRESHOLD, False)
-    amp_ends = amp_ends[amp_ends > found[pixel[0]]["start"]]
-    common = (measure.value_at(time, measure.column(table, "xcol.ota_inp"), amp_ends - 2e-9)
-              + measure.value_at(time, measure.column(table, "xcol.ota_inn"), amp_ends - 2e-9)) / 2
+    common = common_mode(table, found[pixel[0]]["start"], time[-1])
 
     ideal = measure.ideal_code(dsig)
-    values = {"radix": radix, **pair_figures(pairs), **recursion_figures(table, last)}
+    values = {"radix": radix, **pair_figures(pairs), **common_mode_figures(table, found, last),
+              **recursion_figures(table, last)}
     for number, (code, level, target) in enumerate(zip(codes, dsig, ideal), start=1):
         values[f"code_{number}"] = code
         values[f"dsig_{number}_mv"] = level * 1e3

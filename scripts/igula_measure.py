@@ -92,8 +92,13 @@ def conversions(table, threshold):
     digit is sampled 1 ns before the first rising clk edge after the amplifying clock ends."""
     time = column(table, "time")
     clk, amp, first = (column(table, name) for name in ("clk", "amp", "first"))
-    starts = crossings(time, first, threshold, True)
     amp_ends = crossings(time, amp, threshold, False)
+    # Every sampling clock with first high starts a conversion: the idle and the discarded VCAL cycles hold
+    # first high from one cycle to the next.
+    cycle_starts = amp_ends[high_at(time, first, amp_ends + 5e-9, threshold)]
+    rises = crossings(time, first, threshold, True)
+    rises = [when for when in rises if not np.any(np.abs(cycle_starts - when) < 5e-9)]
+    starts = np.sort(np.concatenate([cycle_starts, rises]))
     clk_rises = crossings(time, clk, threshold, True)
     result = []
     for number, start in enumerate(starts):

@@ -145,6 +145,26 @@ def test_pair_radices_and_their_spread(first, second):
     assert found["radix_spread_pct"] == pytest.approx(100 * 0.02 / 1.99, rel=0.03)
 
 
+def test_idle_and_discarded_cycles_stay_out_of_the_pairs():
+    recorder = Recorder()
+    recorder.clock()
+    for cycle in range(8):
+        play(recorder, [1], vcal=True, tail=False)
+    for pair in range(channel_post.PAIRS):
+        for force in (0, 1):
+            play(recorder, [1], vcal=True, tail=False)
+            # the d1 = +1 half of the second pair sits 3 mV higher
+            level = 0.6 + 3e-3 * (pair == 1 and force == 1)
+            recorder.state["xcol.ota_inp"] = recorder.state["xcol.ota_inn"] = level
+            play_forced(recorder, 0.99, force)
+            recorder.state["xcol.ota_inp"] = recorder.state["xcol.ota_inn"] = 0.6
+    recorder.clock()
+    found = channel_post.figures(recorder.table())
+    assert found["calibrations"] == 1
+    assert found["radix_pair1"] == pytest.approx(1.99, rel=3e-4)
+    assert found["radix_pair2"] == pytest.approx(1.99, rel=3e-4)
+    assert found["cm_step_mv"] == pytest.approx(3.0, rel=0.01)
+
 
 def converter_run(levels, gain=1.0):
     recorder = Recorder()
