@@ -12,7 +12,7 @@ all: rtl
 # controller for the ngspice co-simulation
 # Transistor runs calibrate on two pairs and idle only as long as the OTA input common mode needs, to keep the
 # channel bench short; silicon keeps the defaults of 1024 pairs and 64 idle clocks.
-IDLE_CLOCKS ?= 64
+IDLE_CLOCKS ?= 32
 rtl: build/rtl/igula_ctrl.vvp build/rtl/fpn_sequence.vvp build/rtl/power_sequence.vvp build/rtl/convert_sequence.vvp
 
 build/rtl/igula_ctrl.vvp: rtl/igula_ctrl.sv Makefile

@@ -13,7 +13,7 @@ xr_start start_s start 0 rsil w=0.5u l=14.3u b=0
 vcal_pin cal_s 0 0
 xr_cal cal_s cal 0 rsil w=0.5u l=14.3u b=0
 * EG is held high through power-up and calibration, then the pixels convert at gain one.
-veg_source eg_s 0 pwl(0 0 1u {vdd} 11.70u {vdd} 11.7002u 0)
+veg_source eg_s 0 pwl(0 0 1u {vdd} 10.55u {vdd} 10.5502u 0)
 xr_eg eg_s eg 0 rsil w=0.5u l=14.3u b=0
 
 * controller
@@ -27,24 +27,24 @@ abridge_code [code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d co
 
 * pixel drive
 * rst is active low (the pixel resets through a pMOS)
-vrst_pixel rst_s 0 pwl(0u 0 1u {vddhv} 11.2250u {vddhv} 11.2252u 0 11.3250u 0 11.3252u {vddhv} 11.8500u {vddhv}
-+ 11.8502u 0 11.9750u 0 11.9752u {vddhv} 12.8500u {vddhv} 12.8502u 0 12.9750u 0
-+ 12.9752u {vddhv} 13.8500u {vddhv} 13.8502u 0 13.9750u 0 13.9752u {vddhv} 14.8500u {vddhv}
-+ 14.8502u 0 14.9750u 0 14.9752u {vddhv} 15.8500u {vddhv} 15.8502u 0 15.9750u 0
-+ 15.9752u {vddhv})
-vtx_pixel tx_s 0 pwl(0u 0 11.2250u 0 11.2252u {vddhv} 11.3250u {vddhv} 11.3252u 0 12.2000u 0 12.2002u {vddhv}
-+ 12.3000u {vddhv} 12.3002u 0 13.2000u 0 13.2002u {vddhv} 13.3000u {vddhv} 13.3002u 0 14.2000u 0 14.2002u {vddhv}
-+ 14.3000u {vddhv} 14.3002u 0 15.2000u 0 15.2002u {vddhv} 15.3000u {vddhv} 15.3002u 0 16.2000u 0 16.2002u {vddhv}
-+ 16.3000u {vddhv} 16.3002u 0)
-vsel_pixel sel_s 0 pwl(0 0 10.7u 0 10.7002u {vddhv})
-ilight pd 0 pwl(0u 0 11.3252u {light0} 12.1998u {light0} 12.2000u 0 12.3002u {light1} 13.1998u {light1}
-+ 13.2000u 0 13.3002u {light2} 14.1998u {light2} 14.2000u 0 14.3002u {light3} 15.1998u {light3} 15.2000u 0)
+vrst_pixel rst_s 0 pwl(0u 0 1u {vddhv} 10.0750u {vddhv} 10.0752u 0 10.1750u 0 10.1752u {vddhv} 10.7000u {vddhv}
++ 10.7002u 0 10.8250u 0 10.8252u {vddhv} 11.7000u {vddhv} 11.7002u 0 11.8250u 0
++ 11.8252u {vddhv} 12.7000u {vddhv} 12.7002u 0 12.8250u 0 12.8252u {vddhv} 13.7000u {vddhv}
++ 13.7002u 0 13.8250u 0 13.8252u {vddhv} 14.7000u {vddhv} 14.7002u 0 14.8250u 0
++ 14.8252u {vddhv})
+vtx_pixel tx_s 0 pwl(0u 0 10.0750u 0 10.0752u {vddhv} 10.1750u {vddhv} 10.1752u 0 11.0500u 0 11.0502u {vddhv}
++ 11.1500u {vddhv} 11.1502u 0 12.0500u 0 12.0502u {vddhv} 12.1500u {vddhv} 12.1502u 0 13.0500u 0 13.0502u {vddhv}
++ 13.1500u {vddhv} 13.1502u 0 14.0500u 0 14.0502u {vddhv} 14.1500u {vddhv} 14.1502u 0 15.0500u 0 15.0502u {vddhv}
++ 15.1500u {vddhv} 15.1502u 0)
+vsel_pixel sel_s 0 pwl(0 0 9.5u 0 9.5502u {vddhv})
+ilight pd 0 pwl(0u 0 10.1752u {light0} 11.0498u {light0} 11.0500u 0 11.1502u {light1} 12.0498u {light1}
++ 12.0500u 0 12.1502u {light2} 13.0498u {light2} 13.0500u 0 13.1502u {light3} 14.0498u {light3} 14.0500u 0)
 
 .save clk amp first sel_vcal force_en force_d d_hi d_lo s1 s2 valid cal_done cal_fail
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 col xcol.vo xcol.ota_inp xcol.ota_inn
 + xcol.outp xcol.outn xcol.q_hi xcol.q_lo xcol.strobe xcol.pha xcol.phx i(vdd) i(vhv)
 
-.tran 0.5n 16.9u
+.tran 0.5n 15.75u
 
 .control
 set num_threads=1
