@@ -10,12 +10,15 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import igula_measure as measure  # noqa: E402
 
 PAIRS = 2
+CAL_DIGITS = 14
 THRESHOLD = 0.6
 VCM = 0.6
 
 
 def last_attempt(forced):
     """The forced conversions of the last whole attempt, checked to come in (d1 = 0, d1 = +1) order."""
+    # a conversion cut off by the end of the run closes no attempt
+    forced = [one for one in forced if len(one["digits"]) >= CAL_DIGITS]
     whole = len(forced) // (2 * PAIRS) * 2 * PAIRS
     if whole == 0:
         raise measure.MeasureError(f"{len(forced)} forced calibration conversions, {2 * PAIRS} needed")
@@ -92,7 +95,7 @@ def figures(table):
         # A run that never reaches a pixel still says how often it calibrated and how its last pairs solved;
         # the code figures stay missing.
         values = {"calibrations": attempts}
-        if len(forced) >= 2 * PAIRS:
+        if sum(len(one["digits"]) >= CAL_DIGITS for one in forced) >= 2 * PAIRS:
             last = last_attempt(forced)
             values.update(pair_figures(calibration_pairs(last)))
             values.update(common_mode_figures(table, found, last))

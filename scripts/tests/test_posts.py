@@ -130,6 +130,24 @@ def test_channel_without_pixels_counts_its_calibrations_only():
     assert found["residue_err_rms_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_a_calibration_cut_off_by_the_end_of_the_run_is_left_out():
+    recorder = Recorder()
+    recorder.clock()
+    for pair in range(channel_post.PAIRS):
+        play_forced(recorder, 0.99, 0)
+        play_forced(recorder, 0.99, 1)
+    for pair in range(channel_post.PAIRS):
+        play_forced(recorder, 0.98, 0)
+        if pair < channel_post.PAIRS - 1:
+            play_forced(recorder, 0.98, 1)
+    digits = convert(0.5, 0.98, 14, force=1)
+    play(recorder, digits[:5], vcal=True, force=1, tail=False)
+    found = channel_post.figures(recorder.table())
+    assert found["calibrations"] == 2
+    assert found["radix_pair1"] == pytest.approx(1.99, rel=3e-4)
+    assert found["radix_pair2"] == pytest.approx(1.99, rel=3e-4)
+
+
 @pytest.mark.parametrize("first, second", [(1.0, 0.98), (0.98, 1.0)])
 def test_pair_radices_and_their_spread(first, second):
     recorder = Recorder()
