@@ -71,8 +71,24 @@ the sensor in weak inversion at the knee (2u against a 140u replica) the clamp h
 **Clamp peak 101 mV at ss_cold (cds_step).** The pixel's clock-1 reset fell on the same edge as s2 and raced the level
 shifter while S2 was still closed. The bench starts that reset 5 ns later, as the frame timing allows.
 
-**Settling 37 ns at ss_cold (cds_step, still open).** The column line drifts 0.6 mV in the last 90 ns: C_A1 grew
-four times for kT/C and the pixel follower runs at 13 uA. A 30 uA column load gives 29.4 ns.
+**CDS amplifier noise 293 uV against about 240 uV (noise, ff_hot, 85 C).** A per-device .noise breakdown of V_O in
+the sampling phase put a quarter of the sampled noise power in the bias block, whose noise on ib reached V_O
+through the tail, sink and boost copies, and 14% in the S2 switch, whose thermal noise sits inside the loop. An RC
+filter of 110 kohm (rhigh) and 2.4 pF between the reference diode and the copies, and a 48 um S2, bring the term
+to 216 uV and the total to 387 uV. The input pair and the fold sinks make most of what remains, and halving that
+part would need twice the load and twice the gm, about 340 uW more. The three attempts at this term: two-stage
+Miller, 692 uV; single stage, 293 uV; single stage with the filtered bias and the wide S2, 216 uV.
+
+**Settling 37.8 ns at ss_cold (cds_step).** The column line still drifted after the converter's sampling capacitors
+connected. A 30 uA column load gave 29.3 ns, but the faster column line drove V_O into the clamp faster and the
+clamp loop rang, to 99.2 mV above vdd at ss_cold. A 25 uA load gives 30.6 ns and 93.6 mV. Doubling or halving the
+clamp mirror's gain made the peak worse (121 and 104 mV). Five tail units instead of six gave 34.6 ns, so the
+amplifier still sets most of the ss_cold settling and cannot pay for the power overrun.
+
+**Clamp knee below the top of the V_O range (cds_loop deck with its servo at 1.19 V, ss_cold, -20 C).** V_O stops at
+1.178 V and the loop gain falls to -11 dB, so the top 12 mV of the range is lost at vdd = 1.14 V. No row catches it,
+because the DC-gain copy has no clamp and the cds_step full-scale frame reaches only 1.13 V there. Not fixed
+(cds-clamp-knee in signoff/pending).
 
 **An overexposed pixel of 200 nA read mid-scale in the pixel bench model.** The photodiode node goes below ground,
 TX leaks, and the floating diffusion discharges before the reset sample. A sensor needs an anti-blooming path; the
@@ -202,6 +218,21 @@ at ss_cold shows the same kick on the outputs (6% of the residue 1 ns before the
 eight times wider, meant to charge C_AZ within the clock at ss_cold, made the common mode worse: when the auto-zero
 opens, the az_b edge couples through the pMOS overlap into the floating C_AZ pair and lifts it by about 120 mV. A
 larger C_AZ needs its auto-zero switches scaled with balanced n and p overlap, or with dummies.
+
+**Calibration began on an unsettled common mode (channel, tt).** The OTA input common mode was 17.8 mV above VCM at
+the first calibration conversion and drifted to 8.4 mV by the fourth, moving 5.3 mV between the halves of a pair,
+and the pairs solved to 1.98943 and 2.0017. The common mode closes about a quarter of its error at each auto-zero
+and barely moves in between (0.9 mV over a 1.4 us conversion); the slow node is the output common mode during the
+auto-zero. The controller now auto-zeroes in every idle cycle and puts one discarded VCAL cycle before each
+calibration conversion. With 32 idle clocks the first calibration conversion sits 0.3 mV from the settled +6.85 mV,
+and the pairs agree within 0.0002% at reltol 1e-3 and 5e-4. Sixteen idle clocks still left a 4.9 mV step.
+
+**Idle cycles merged into one conversion in the post scripts (channel, fpn and convert posts, tt).** Conversions were
+found at each rising edge of first, so with first held high through the idle and the discarded cycles they ran
+together and the forced conversions were missed. A conversion now starts at every sampling clock with first high.
+
+**A calibration cut off by the end of the run was solved as a pair (channel, ss_cold).** The second attempt's last
+conversion had five digits and still counted. Conversions with fewer than 14 digits are left out of the pair figures.
 
 ## Controller
 
