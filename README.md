@@ -149,9 +149,13 @@ table, counted in clocks from the frame's first edge.
 
 ## Calibration
 
-After reset the converter runs 64 idle clocks on VCAL, so that the bias, the common-mode feedback and the
-references settle. It then converts VCAL in pairs at gain one, whatever EG says: once with the first digit forced
-to 0 and once forced to +1, each with 13 more digits. The two tails differ by exactly b VR, so the radix G solves
+After reset, and after a rising edge of CAL, the converter idles on VCAL for 64 clocks (32 on the transistor
+benches, set by IDLE_CLOCKS). Each idle cycle is a one-cycle input step of VCAL with its own auto-zero, because the
+common mode held on the floating C_AZ pair only settles at an auto-zero, closing about a quarter of its error each
+time. It then converts VCAL in pairs at gain one, whatever EG says: once with the first digit forced to 0 and once
+forced to +1, each with 13 more digits. One discarded VCAL cycle precedes every calibration conversion, so that
+each calibration auto-zero starts from the same residue. The two tails differ by exactly b VR, so the radix G
+solves
 
     sum over k = 2..14 of (da(k) - db(k)) G^-(k-1) = 1
 
@@ -159,8 +163,8 @@ and b drops out. The controller sums the tail differences over the first and the
 solves u = 1/G from the total by three fixed-point Newton steps from u = 1/2, and accepts the result only for
 1.9 < G < 2.1 with the radix of each half of the pairs within 0.05% of the solved one. Otherwise it calibrates again, and after three
 rejections it sets cal_fail and keeps the nominal radix. Codes are rebuilt as
-code = round(512 (1 + sum d(k) G^-k)), clipped to 0..1023. Silicon uses 1024 pairs (about 3 ms); the transistor
-benches use two.
+code = round(512 (1 + sum d(k) G^-k)), clipped to 0..1023. Silicon uses 1024 pairs (about 3.1 ms); the
+transistor benches use two.
 
 ## Layout of the project
 
