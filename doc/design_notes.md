@@ -152,6 +152,25 @@ temperature points in op-only runs, but ff_hot at -20 C still fails in the trans
 transient one with 22 dB of DC loop gain, where a healthy point gives 75 dB. Nodesets on the mdac and bias latches
 did not fix it, so that point's phase margin is not taken.
 
+**The auto-zero remembered the preceding residue (az_memory, ss_cold).** When az closed, the residue on the OTA
+output nodes (about 0.4 pF a side) flowed into C_AZ, which took 4.2% of it, and at -20 C only 80% of that was
+removed within the clock, so a residue of +/-VR/2 moved the next first residue by 6.2 mV. The outputs are now
+shorted during rst, and the inner auto-zero switches close only after rst. The difference fell to 0.57 mV.
+
+**C2 kept the residue into cycle 1 (az_memory, ss_cold).** At EG low the only differential path out of C2 ran
+through t1x and the tie, too slow at 1.14 V and -20 C, and about 1e-3 of the residue stayed. During rst xp is now
+shorted to xn, and b2p to b2n at EG low. The difference fell to 0.08 mV.
+
+**The auto-zero was too slow to forget its own previous state (convert, ss_cold).** Its time constant was 26 ns,
+three quarters of it in the 4u/8u switches from C_AZ to VCM, whose two plates sat 8.7 mV apart with both switches
+closed. C_AZ entered the first conversion's auto-zero at -21.7 mV from start-up and left at -7 mV, which gave each
+conversion its own step offset. The outer switches are now 16u/16u with equal n and p widths and their own n-gate
+driver, and they open before the inner ones. The time constant is about 16 ns (0.12 of the error left per
+auto-zero), and the residue difference 0.058 mV.
+
+**The loop bench's operating point fails at ss_cold and -20 C (loop).** Each of its three OTA copies converges alone,
+but the whole deck does not, even with more stepping or rshunt = 1e11.
+
 ## Converter timing
 
 **The first channel run rejected its calibration (channel, tt).** With d1 forced to 0 the tail read
