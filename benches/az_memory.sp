@@ -122,7 +122,7 @@ meas tran caz_neg find caz2 at=300n
 
 * The summing-node leftover e reaches the cycle-1 residue as about 3.1 e at gain one.
 let residue_step_mv = (second_pos - second_neg) * 1000
-let leftover_uv = residue_step_mv / 3.1 * 1000
+let leftover_uv = abs(residue_step_mv) / 3.1 * 1000
 let caz_step_uv = (caz_pos - caz_neg) * 1e6
 let memory_ppm = residue_step_mv / ((first_pos - first_neg) * 1000) * 1e6
 print first_pos first_neg residue_step_mv leftover_uv caz_step_uv memory_ppm

@@ -243,6 +243,10 @@ let tcm_ph = 180 / pi * cph(tcm)
 let dc_loop_db = tdm_db[0]
 print dc_loop_db
 
+* A DC loop gain under 40 dB means the operating point left the OTA outside its working region (ngspice's
+* transient fallback does that at some corners), so no margin is printed from it.
+let healthy = dc_loop_db ge 40
+
 * unity-gain crossings, searched by hand so that a loop below 0 dB is no error
 let freq = real(frequency)
 let ugf = -1
@@ -267,7 +271,7 @@ while k < length(freq)
   end
   let k = k + 1
 end
-if ugf > 0
+if ( ugf > 0 ) & healthy
   let pm_deg = 180 + ph_u
   let ugf_mhz = ugf / 1e6
   print pm_deg ugf_mhz
@@ -277,7 +281,7 @@ end
 let cm_dc_db = tcm_db[0]
 let cmfb_dc_db = tfb_db[0]
 print cm_dc_db cmfb_dc_db
-if cm_ugf > 0
+if ( cm_ugf > 0 ) & healthy
   let cm_pm_deg = 180 + cm_ph_u
   let cm_ugf_mhz = cm_ugf / 1e6
   print cm_pm_deg cm_ugf_mhz
