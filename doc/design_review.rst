@@ -329,3 +329,45 @@ specification and the plan with the change, and worked cases by hand.
      - minor
      - None needed on the bench; stated for the sensor's shared VCAL line.
      - channel bench.
+
+A third change, in the capacitor array's cycle-1 sampling clock, was reviewed the same way after it was built
+(the OTA outputs and the C2 plates shorted during the reset sub-phase, the inner auto-zero switches closed only
+after it, wider outer auto-zero switches that open before the inner ones). The reviewer would adopt it once A1 and
+A2 are closed: it is what removes a memory of about 3% of the preceding residue that corrupted calibration at
+ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The outer switches should be off before the inner ones open, so that the OTA absorbs their charge. Their
+       n gate, their p gate and the inner gate come from the same az edge through different drivers, so the order
+       is a gate delay or less and may change sign between corners. A 2% mismatch of the unabsorbed charge is
+       about 0.15 fC, 0.6 mV on C2, against 0.4 mV for the whole summing-node residual of the FPN budget.
+     - major
+     - An early auto-zero phase from phase_gen that ends a fixed 2 to 3 ns before az drives both halves of the
+       outer switches. Not built yet.
+     - pending (az-switch-order); the fpn bench at tt.
+   * - A2
+     - With the outer plates open and the inner switches still closed the auto-zero loop has a feedback factor
+       of one on 0.4 pF, about 4.5 times the amplification crossover, and an estimated 42 deg of margin. Ringing
+       when the inner switches open would freeze a random error on C_AZ.
+     - major
+     - None yet; the loop bench gets an auto-zero configuration first.
+     - pending (az-loop-margin).
+   * - A3
+     - The larger outer switches add 30 to 40 fF a side to the summing node and lower beta by up to 5%.
+     - minor
+     - None needed if settling and the loop margin hold.
+     - settle and loop benches at every corner.
+   * - A4
+     - The memory was measured at gain one and at ss_cold only.
+     - minor
+     - Measure at both gains, at ff_hot and after an over-ranged conversion.
+     - az_memory bench at every corner (gain one); the rest is pending with overrange-recovery.
