@@ -175,9 +175,11 @@ from schematic runs of the first cut.
        left about 1 mV rms about the best linear recursion, because the OTA on 6.9 uA settled through mid-rail
        transmission gates of 8 to 25 kohm at 1.14 V and -20 C.
      - fatal
-     - Twice the OTA current and switch groups sized for 1.14 V at -20 C (see doc/design_notes.md).
+     - Twice the OTA current; a wider tie and C2 hold; the auto-zero made to forget what came before (outputs
+       and C2 plates shorted in the reset sub-phase, inner switches closed after it, wider outer switches, A1 to
+       A4 below); an auto-zero in every idle cycle (I1 to I6).
      - channel bench at ss_cold (residue_err_rms_mv, calibrations, linearity, function); converter bench at
-       ss_cold (conversion).
+       ss_cold (conversion); az_memory bench.
    * - R15
      - The whole CI took 65 minutes, 26 of them the planted fault's channel run after the main run.
      - major
