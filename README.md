@@ -104,6 +104,10 @@ make channel          # CORNER=ss_cold or ff_hot for the others
 make test
 ```
 
+`make sim BENCH=convert CORNER=ss_cold` runs any one bench at one corner. `make crossings` runs each block's
+shortest bench at the crossings of the specification's ranges that the three sign-off corners do not reach
+(benches/crossings.toml), outside CI, and writes doc/crossings.md from signoff's own tables.
+
 The project needs `signoff`, the sign-off command installed on this machine, and judges itself with it. Only a
 last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
 signoff/pending with its reason. Besides `signoff` the project uses ngspice 45, Icarus Verilog, the IHP SG13G2 PDK
