@@ -50,8 +50,10 @@ module sequencer #(
       first = 1'b1;
       sel_vcal = 1'b1;
     end else if (MODE == 0) begin
-      cds_start = IDLE;
+      // The CDS takes the dark pixel in the last 20 clocks before the dark conversion, so that its amplifier's
+      // filtered bias has settled (about 1.5 us after the supply ramp).
       pair_start = IDLE;
+      cds_start = pair_start + 36;
       s1 = now >= cds_start + 2 && now <= cds_start + 8;
       s2 = now >= cds_start + 13 && now <= pair_start + 56;
       if (inside_conversion(now, pair_start, 14) || inside_conversion(now, pair_start + 28, 14)) begin
