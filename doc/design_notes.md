@@ -253,6 +253,13 @@ together and the forced conversions were missed. A conversion now starts at ever
 **A calibration cut off by the end of the run was solved as a pair (channel, ss_cold).** The second attempt's last
 conversion had five digits and still counted. Conversions with fewer than 14 digits are left out of the pair figures.
 
+**Dark outputs from -13 to 196 LSB over the mismatch samples (fpn, tt).** The fpn bench took its dark CDS sample
+right after the supply ramp, while the CDS amplifier's filtered bias (110 kohm and 2.4 pF, about 0.26 us) was still
+settling: V_O in the S1 phase was still falling from 1.2 V when S1 opened, and the stored offset put the held V_O
+anywhere from 0.04 to 0.57 V. The column itself has 1.6 us of idle and a whole calibration before its first pixel.
+The bench now takes the dark pixel in the 20 clocks before the dark conversion, and its samples read 16.1 to
+17.7 LSB.
+
 ## Controller
 
 **The Newton datapath does not synthesize in reasonable time.** Yosys with ABC on the stock SG13G2 cells ran
