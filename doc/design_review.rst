@@ -200,7 +200,8 @@ from schematic runs of the first cut.
    * - R18
      - Dark FPN was 1.41 LSB over 29 samples, and sample 27 stopped with a time step too small.
      - major
-     - Rerun on the revised CDS and converter; the failed sample is a failed run, not a dropped one.
+     - Rerun on the revised CDS and converter, with the dark pixel taken after the CDS bias has settled: 0.48 LSB
+       over all 30 samples, every one completing.
      - fpn bench over 30 samples.
    * - R19
      - The CDS output took 44 ns to settle after the converter's kick and overshot by 100 to 120 mV.

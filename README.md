@@ -43,11 +43,11 @@ over the row's temperatures.
 | calibration_first | at most 1 | 1 | - | - | CI, channel | met |
 | full_scale_code | at most 1022 | 1001 | 942 | 984 | CI, channel | met |
 | full_scale_residue | at most 0.4 mV | 0.68 | 1.03 | 0.31 | CI, settle | pending: an offset of about 0.6 mV at gain one, cause not found |
-| conversion | at most 2 LSB | see sim | 1.76 | see sim | sim, convert | met at ss_cold |
-| az_memory | at most 100 uV | 0.59 | 18.7 | see sim | sim, az_memory | met |
+| conversion | at most 2 LSB | 0.92 | 1.76 | 0.92 | sim, convert | met |
+| az_memory | at most 100 uV | 0.59 | 18.7 | 0.60 | sim, az_memory | met |
 | cds_settling | at most 33 ns | 23.8 | 30.6 | 12.2 | sim, cds_step | met |
 | cds_clamp | at most 100 mV | 94.4 | 93.6 | 85.6 | sim, cds_step | met |
-| fpn | at most 1 LSB | see below | - | - | sim, fpn | see signoff/pending |
+| fpn | at most 1 LSB | 0.478 | - | - | sim, fpn, sigma of 30 samples | met |
 | power | at most 750 uW | - | - | - | - | pending: the analog part draws 731 uW at tt (power bench, before the last converter pass), the controller's share is missing |
 | inl, model_agreement | model | - | - | - | - | pending: the model is not built |
 | logic_bench, logic_checks, reset, routed, slack_slow, slack_fast | controller | - | - | - | - | pending: the controller's bench, reset test and flow are not built |
@@ -60,7 +60,7 @@ After calibration the column converts its four pixels within 3.3 LSB of the idea
 their end-point line at every corner on the schematic, and its calibration is accepted at the first attempt at
 every corner with single pairs agreeing within 0.012%. The earlier failure at ss_cold came from an auto-zero that
 remembered the previous residue and from a common mode that settled only once a conversion; both are described in
-doc/design_notes.md and doc/design_review.rst. The noise estimate now meets its row. Still open: the operating
+doc/design_notes.md and doc/design_review.rst. The noise estimate and the dark fixed pattern (0.48 LSB over 30 samples) now meet their rows. Still open: the operating
 point of the settle bench at ff_hot and -20 C, the full-scale first residue, power with the controller's share,
 and every row of the model, the controller's flow and the drawn blocks. signoff/pending lists each with its reason.
 
