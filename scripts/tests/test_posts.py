@@ -79,6 +79,13 @@ def play_forced(recorder, b, force, errors=None):
     play(recorder, digits, vcal=True, force=force, residues=residues)
 
 
+def play_attempt(recorder, b):
+    """One whole calibration attempt: PAIRS pairs, d1 forced to 0 then to +1."""
+    for pair in range(channel_post.PAIRS):
+        play_forced(recorder, b, 0)
+        play_forced(recorder, b, 1)
+
+
 def test_fpn_figures_use_the_samples_own_radix():
     b = 0.985
     recorder = Recorder()
@@ -112,9 +119,7 @@ def test_channel_without_pixels_counts_its_calibrations_only():
     recorder = Recorder()
     recorder.clock()
     for attempt in range(2):
-        for pair in range(channel_post.PAIRS):
-            play_forced(recorder, 0.99, 0)
-            play_forced(recorder, 0.99, 1)
+        play_attempt(recorder, 0.99)
     play_forced(recorder, 0.99, 0)
     recorder.clock()
     found = channel_post.figures(recorder.table())
@@ -133,9 +138,7 @@ def test_channel_without_pixels_counts_its_calibrations_only():
 def test_a_calibration_cut_off_by_the_end_of_the_run_is_left_out():
     recorder = Recorder()
     recorder.clock()
-    for pair in range(channel_post.PAIRS):
-        play_forced(recorder, 0.99, 0)
-        play_forced(recorder, 0.99, 1)
+    play_attempt(recorder, 0.99)
     for pair in range(channel_post.PAIRS):
         play_forced(recorder, 0.98, 0)
         if pair < channel_post.PAIRS - 1:
@@ -243,9 +246,7 @@ def test_one_wrong_step_shows_in_the_recursion_figures(cycle):
 def test_recursion_fit_needs_the_residue_nodes():
     recorder = Recorder()
     recorder.clock()
-    for pair in range(channel_post.PAIRS):
-        play_forced(recorder, 0.99, 0)
-        play_forced(recorder, 0.99, 1)
+    play_attempt(recorder, 0.99)
     recorder.clock()
     table = recorder.table()
     del table["xcol.phx"]
