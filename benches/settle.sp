@@ -1,10 +1,12 @@
 Residue settling of mdac and ota in the cycle-1 amplifying clock
 
-* Four copies of the converter run side by side, each with its own bias block, phase generator,
-* comparators and the column's wire loads: dark at both gains, full scale at gain one, and at gain
-* two the largest step that stays in range (V_O = 0.8 V, x = 0.4 V, r1 near +0.4 V). The run opens
-* in the last amplifying clock of a conversion, then gives cycle 1 a 50 ns sampling clock and a
-* 200 ns amplifying clock, so each copy's final value is its value just before the closing strobe.
+* The converter with its own bias block, phase generator, comparators and the column's wire loads
+* runs four cases one after the other: dark at both gains, full scale at gain one, and at gain two
+* the largest step that stays in range (V_O = 0.8 V, x = 0.4 V, r1 near +0.4 V). Each run opens in
+* the last amplifying clock of a conversion, then gives cycle 1 a 50 ns sampling clock and a 200 ns
+* amplifying clock, so the final value is the value just before the closing strobe. The cases run
+* apart because four copies in one deck found no operating point at ff_hot and -20 C, where each
+* copy alone converges at once.
 
 .include ../ip/bias.sp
 .include ../ip/phase_gen.sp
@@ -20,7 +22,7 @@ vclk clk_s 0 pwl(0 0 2n 0 2.2n {vdd} 27n {vdd} 27.2n 0 52n 0 52.2n {vdd} 77n {vd
 + 252n 0 252.2n {vdd})
 vamp amp_s 0 pwl(0 {vdd} 2.5n {vdd} 2.7n 0 52.5n 0 52.7n {vdd} 252.5n {vdd} 252.7n 0)
 vfirst first_s 0 pwl(0 0 2.5n 0 2.7n {vdd} 252.5n {vdd} 252.7n 0)
-vhigh high_s 0 {vdd}
+vgain eg_s 0 {eg_on * vdd}
 vlow low_s 0 0
 
 * references and inputs
@@ -29,9 +31,8 @@ vvrn vrn_s 0 0.4
 vvcm vcm_s 0 0.6
 vvra vra_s 0 0.4
 vvcal vcal_s 0 0.9
-vdark dark_s 0 0.4125
-vfull full_s 0 1.1875
-vhalf half_s 0 0.8
+vinput vin_s 0 {vin_level}
+.param vin_level=0.4125 eg_on=0
 
 .subckt copy vin_s eg_s clk_s amp_s first_s low_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vddhv
 + outp outn ota_inp ota_inn pha
@@ -88,64 +89,46 @@ bcm cmset 0 v = v(xota.vbref) + (v(outp) + v(outn)) / 2 - v(vcm)
 rcm cmset xota.cmctl 1g
 .ends copy
 
-x1 dark_s low_s clk_s amp_s first_s low_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vddhv op1 on1 ip1 in1 pha1 copy
-x2 full_s low_s clk_s amp_s first_s low_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vddhv op2 on2 ip2 in2 pha2 copy
-x3 dark_s high_s clk_s amp_s first_s low_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vddhv op3 on3 ip3 in3 pha3 copy
-x4 half_s high_s clk_s amp_s first_s low_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vddhv op4 on4 ip4 in4 pha4 copy
+x1 vin_s eg_s clk_s amp_s first_s low_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vddhv op on ip in pha copy
 
 * Without a path to ground on the capacitor-only nodes the operating point fails at some corners.
 * 1e11 ohm on every node moves a summing node by a few microvolts in the run.
 .option rshunt=1e11
 
-* Latches hold their state in the opening amplifying clock (comparator SR latches, decision and
-* force hold latches, the cycle-1 flag) and so does the bias start-up latch. As hints they still left
-* the operating point failing at some corners, so they are held at their state after a conversion
-* while it is found and released when the run starts.
-.ic v(x1.q_hi)=0 v(x1.q_hi_b)=1 v(x1.q_lo)=0 v(x1.q_lo_b)=1
-.ic v(x2.q_hi)=0 v(x2.q_hi_b)=1 v(x2.q_lo)=0 v(x2.q_lo_b)=1
-.ic v(x3.q_hi)=0 v(x3.q_hi_b)=1 v(x3.q_lo)=0 v(x3.q_lo_b)=1
-.ic v(x4.q_hi)=0 v(x4.q_hi_b)=1 v(x4.q_lo)=0 v(x4.q_lo_b)=1
-.ic v(x1.xmdac.d_hi_m)=0 v(x1.xmdac.d_hi_mb)=1 v(x1.d_hi)=0 v(x1.xmdac.d_lo_m)=0 v(x1.xmdac.d_lo_mb)=1 v(x1.d_lo)=0
-.ic v(x1.xmdac.force_en_m)=0 v(x1.xmdac.force_en_mb)=1 v(x1.xmdac.force_en_h)=0 v(x1.xmdac.force_d_m)=0 v(x1.xmdac.force_d_mb)=1 v(x1.xmdac.force_d_h)=0
-.ic v(x1.xphases.cycle_one)=0 v(x1.xphases.cycle_one_n)=1
-.ic v(x2.xmdac.d_hi_m)=0 v(x2.xmdac.d_hi_mb)=1 v(x2.d_hi)=0 v(x2.xmdac.d_lo_m)=0 v(x2.xmdac.d_lo_mb)=1 v(x2.d_lo)=0
-.ic v(x2.xmdac.force_en_m)=0 v(x2.xmdac.force_en_mb)=1 v(x2.xmdac.force_en_h)=0 v(x2.xmdac.force_d_m)=0 v(x2.xmdac.force_d_mb)=1 v(x2.xmdac.force_d_h)=0
-.ic v(x2.xphases.cycle_one)=0 v(x2.xphases.cycle_one_n)=1
-.ic v(x3.xmdac.d_hi_m)=0 v(x3.xmdac.d_hi_mb)=1 v(x3.d_hi)=0 v(x3.xmdac.d_lo_m)=0 v(x3.xmdac.d_lo_mb)=1 v(x3.d_lo)=0
-.ic v(x3.xmdac.force_en_m)=0 v(x3.xmdac.force_en_mb)=1 v(x3.xmdac.force_en_h)=0 v(x3.xmdac.force_d_m)=0 v(x3.xmdac.force_d_mb)=1 v(x3.xmdac.force_d_h)=0
-.ic v(x3.xphases.cycle_one)=0 v(x3.xphases.cycle_one_n)=1
-.ic v(x4.xmdac.d_hi_m)=0 v(x4.xmdac.d_hi_mb)=1 v(x4.d_hi)=0 v(x4.xmdac.d_lo_m)=0 v(x4.xmdac.d_lo_mb)=1 v(x4.d_lo)=0
-.ic v(x4.xmdac.force_en_m)=0 v(x4.xmdac.force_en_mb)=1 v(x4.xmdac.force_en_h)=0 v(x4.xmdac.force_d_m)=0 v(x4.xmdac.force_d_mb)=1 v(x4.xmdac.force_d_h)=0
-.ic v(x4.xphases.cycle_one)=0 v(x4.xphases.cycle_one_n)=1
-.ic v(x1.xbias.sense)=0 v(x1.xbias.enable)=1
-.ic v(x2.xbias.sense)=0 v(x2.xbias.enable)=1
-.ic v(x3.xbias.sense)=0 v(x3.xbias.enable)=1
-.ic v(x4.xbias.sense)=0 v(x4.xbias.enable)=1
+* The latches (comparator SR latches, decision and force hold latches, the cycle-1 flag, the bias
+* start-up latch) take their states from the operating point. With hints or .ic for them it failed at
+* ff_hot and -20 C.
 
-.save v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) v(op4) v(on4)
-+ v(ip1) v(in1) v(ip2) v(in2) v(ip3) v(in3) v(ip4) v(in4) v(pha1) v(pha2) v(pha3) v(pha4)
-+ v(dark_s) v(full_s) v(half_s) v(vra_s) v(vrp_s) v(vrn_s) v(vdd)
+.save v(op) v(on) v(ip) v(in) v(pha) v(vin_s) v(eg_s) v(vra_s) v(vrp_s) v(vrn_s) v(vdd)
 
 .control
 set num_threads=1
-tran 0.05n 252n
 
-* Ideal residues with the nominal b = 1: x = vin - vrefa and VR = vrp - vrn, so
-* r1 = x - VR at gain one and r1 = 2 x - VR at gain two.
-let vr = v(vrp_s) - v(vrn_s)
-let ideal1 = v(dark_s) - v(vra_s) - vr
-let ideal2 = v(full_s) - v(vra_s) - vr
-let ideal3 = 2 * (v(dark_s) - v(vra_s)) - vr
-let ideal4 = 2 * (v(half_s) - v(vra_s)) - vr
+* cases: input level and gain
+set levels = ( 0.4125 1.1875 0.4125 0.8 )
+set gains = ( 0 0 1 1 )
+set worst = 0
+set errmax = 0
+set cmdev = 0
+set cmworst = 0
+set fs_err = 0
 
-let worst = 0
-let cmdev = 0
-let errmax = 0
-let fs_err = 0
 foreach k 1 2 3 4
-  let phase = v(pha$k) / v(vdd)
+  alterparam vin_level = $levels[$k]
+  alterparam eg_on = $gains[$k]
+  reset
+  tran 0.05n 252n
+
+* Ideal residue with the nominal b = 1: x = vin - vrefa and VR = vrp - vrn, so
+* r1 = x - VR at gain one and r1 = 2 x - VR at gain two.
+  let vr = v(vrp_s) - v(vrn_s)
+  let gain = 1 + v(eg_s) / v(vdd)
+  let ideal_all = gain * (v(vin_s) - v(vra_s)) - vr
+  let ideal = ideal_all[0]
+
+  let phase = v(pha) / v(vdd)
   meas tran tpha when phase=0.5 rise=1 from=20n
-  let vod = v(op$k) - v(on$k)
+  let vod = v(op) - v(on)
   meas tran final find vod at=251.5n
   let err = abs(vod - final)
   let ts = 0
@@ -154,34 +137,34 @@ foreach k 1 2 3 4
   if tlast > 0
     let ts = tlast - tpha
   end
-  let cm = (v(ip$k) + v(in$k)) / 2
+  let cm = (v(ip) + v(in)) / 2
   let tcm = tpha + 40n
   meas tran cm40 find cm at=$&tcm
   let dev = abs(cm40 - 0.6) * 1000
-  let ideal_all = ideal$k
-  let ideal = ideal_all[0]
   let err_mv = abs(final - ideal) * 1000
-  if err_mv > errmax
-    let errmax = err_mv
+  let tsn = ts * 1e9
+  echo "case $k: vod_final = $&final ideal = $&ideal settle = $&tsn ns ota_cm = $&cm40 v"
+
+  if err_mv > $errmax
+    set errmax = "$&err_mv"
   end
   if $k = 2
-    let fs_err = err_mv
+    set fs_err = "$&err_mv"
   end
-  let tsn = ts * 1e9
-  echo "copy $k: vod_final = $&final ideal = $&ideal settle = $&tsn ns ota_cm = $&cm40 v"
-  if ts > worst
-    let worst = ts
+  if tsn > $worst
+    set worst = "$&tsn"
   end
-  if dev > cmdev
-    let cmdev = dev
-    let cmworst = cm40
+  if dev > $cmdev
+    set cmdev = "$&dev"
+    set cmworst = "$&cm40"
   end
 end
-let settle_ns = worst * 1e9
-let ota_cm_v = cmworst
-let ota_cm_dev_mv = cmdev
-let final_err_mv = errmax
-let fs_residue_mv = fs_err
+
+let settle_ns = $worst
+let final_err_mv = $errmax
+let fs_residue_mv = $fs_err
+let ota_cm_v = $cmworst
+let ota_cm_dev_mv = $cmdev
 print settle_ns final_err_mv fs_residue_mv ota_cm_v ota_cm_dev_mv
 .endc
 .end

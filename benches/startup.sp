@@ -75,8 +75,10 @@ xcolf col_f vrefc_f vrefa_f vcal_f vrp_f vrn_f vcm_f 0 0 0 0 0 0 0 0 0 d_hi_f d_
 + v(xcole.vo) v(xcolf.vo) v(xcole.xbias.cds_low) v(xcolf.xbias.cds_low) v(xcole.xbias.col_low)
 + v(xcolf.xbias.col_low) v(xcole.xbias.ngate) v(xcolf.xbias.ngate)
 
-* The column copies stop with a time step too small at ss_cold -20 C with reltol 1e-3, while vddhv rises.
-.options reltol=1e-4
+* The column copies stop with a time step too small at ss_cold -20 C with reltol 1e-3, while vddhv rises, and
+* at tt and ss_cold -20 C with 1e-4 alone, on nodes that see only gates and capacitors early in the ramps
+* (col_b, vrp_f). 1e12 ohm on every node, a picoampere a volt, lets them through.
+.options reltol=1e-4 rshunt=1e12
 .tran 5n 420u 0 2u
 
 .control

@@ -260,6 +260,20 @@ anywhere from 0.04 to 0.57 V. The column itself has 1.6 us of idle and a whole c
 The bench now takes the dark pixel in the 20 clocks before the dark conversion, and its samples read 16.1 to
 17.7 LSB.
 
+**Start-up figures at -20 C came from aborted runs (startup, tt and ss_cold).** The deck stopped with a time step
+too small 0.17 us (tt, node col_b) and 0.22 us (ss_cold, node vrp_f) into its 420 us run, and its measures still
+printed start_us and lv_peak_v from the few points before, so the figures read as met by eye (cds_ua read 2e-6).
+The sign-off rejects such a run. Both nodes see only gates and capacitors early in the fast ramps. Tighter charge
+and current tolerances or 1e12 ohm on every node (a picoampere a volt) let the run through; the bench uses the
+latter, and gives 0.035 us and 0.033 us with every copy biased (cds_ua 8.0 and 6.3).
+
+**A settled start did not shorten the fpn bench (fpn, tt, nominal).** Starting from an operating point at full
+supply with two idle clocks in place of the 0.3 us ramp and eight idle clocks cut 0.6 us of the 4.56 us run, but the
+operating point came only from ngspice's transient fallback, which took minutes, so the run used 8.8 CPU minutes,
+about what a sample took before (up to 9.9 minutes in a sign-off run), and the one calibration pair solved to 2.0062
+against 1.995 for the samples with the ramp, probably because two auto-zero clocks do not settle the OTA input common
+mode (not followed further). The ramp and the idle stay.
+
 ## Controller
 
 **The Newton datapath does not synthesize in reasonable time.** Yosys with ABC on the stock SG13G2 cells ran
@@ -274,3 +288,12 @@ multiplier), which is why it was not done for the first cut.
 14 ms each, with about 600 PSP devices; the solver (KLU against Sparse) made no difference and a coarser time step
 did not reduce the points. reltol = 1e-3 halves the points. On the gain ratio bench it moved the four residues by
 at most 5 uV and the ratio by 0.002%, so every bench now runs at 1e-3 with the gear method.
+
+**The settle bench found no operating point at ff_hot and -20 C.** Gmin stepping, source stepping and the
+transient operating point all failed on the deck of four converter copies side by side, while each copy alone
+converged in a few Newton steps (op only, at the same corner). The latches held with .ic made it worse: with them
+even one copy needed source stepping, and as .nodeset hints one copy failed too. The bench now runs its four
+cases one after the other with alterparam and reset, and the latches take their states from the operating point.
+At ff_hot and -20 C the four runs take 4.9 minutes and settle in 25.6 ns. The dark case at gain one gave the
+same final residue (-386.958 mV) and settling time (25.57 ns) with the latches free as with them held by .ic,
+where that one case had converged by source stepping.
