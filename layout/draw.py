@@ -46,7 +46,7 @@ def label(cell, layer, x, y, text):
     cell.shapes(index).insert(db.DText(text, db.DTrans(x, y)))
 
 
-def write_png(path, gds, width=900, height=900):
+def write_png(path, gds, width=640, height=640):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(gds)
@@ -61,7 +61,7 @@ def um(value):
 
 # Routing plan: every device row has a channel of Metal3 tracks below it, one track per net of the row.
 # Device terminals reach their track on vertical Metal4 stubs, and a net in several channels joins its
-# tracks on a Metal4 spine at the left edge. Each device has its gate on a Metal1 bar above it, and its
+# tracks on a vertical Metal5 spine. Each device has its gate on a Metal1 bar above it, and its
 # even and odd source/drain strips on two Metal2 bars below it.
 
 TRACK_PITCH = 0.8
@@ -74,7 +74,7 @@ class Floor:
         self.layout = layout
         self.cell = cell
         self.stubs = []      # (row, net, x, y)
-        self.rows = []       # (bottom, top) of each row, in drawing order from the bottom
+        self.rows = []       # (channel bottom, track order from the bottom), from the bottom up
         self.y = 0.0
 
     def stub(self, net, x, y):
@@ -122,10 +122,10 @@ def draw_mos(floor, kind, w, l, ng, gate, even, odd, x, y0):
     return slot, finger
 
 
-def draw_row(floor, kind, groups, channel_height):
+def draw_row(floor, kind, groups, tracks):
     """A row of devices in groups of one bulk net, each group with its own tap and, for pMOS, well."""
     layout, cell = floor.layout, floor.cell
-    y0 = floor.y + channel_height + 4.6
+    y0 = floor.y + channel_height(tracks) + 4.6
     x = 1.0
     tallest = 0.0
     for bulk, devices in groups:
@@ -144,14 +144,14 @@ def draw_row(floor, kind, groups, channel_height):
         if kind == "p":
             box(cell, "NWell", start - 0.2, y0 - 3.9, end + 0.2, y0 + tallest + 0.5)
         x = end + (3.0 if kind == "p" else 1.0)
-    floor.rows.append((floor.y, y0 + tallest + 1.0, channel_height))
+    floor.rows.append((floor.y, tracks))
     floor.y = y0 + tallest + 1.5
 
 
-def draw_caps(floor, caps, channel_height):
-    """MIM capacitors in one row: top plate out on TopMetal1 to the left, bottom plate on Metal5 to the right."""
+def draw_caps(floor, caps, tracks):
+    """MIM capacitors in one row, top plate out on TopMetal1 to the left, bottom plate on Metal5 to the right."""
     layout, cell = floor.layout, floor.cell
-    y0 = floor.y + channel_height + 3.0
+    y0 = floor.y + channel_height(tracks) + 3.0
     x = 4.0
     tallest = 0.0
     for size, top_net, bottom_net in caps:
@@ -165,34 +165,57 @@ def draw_caps(floor, caps, channel_height):
         floor.stub(bottom_net, x + size + 1.2, y0 + 0.6)
         tallest = max(tallest, size)
         x += size + 8.0
-    floor.rows.append((floor.y, y0 + tallest + 1.0, channel_height))
+    floor.rows.append((floor.y, tracks))
     floor.y = y0 + tallest + 1.5
 
 
-def route(floor, ports, label_layer="Metal3"):
-    """Tracks, stubs and spines from the stubs that the rows left."""
+def route(floor, ports, apart={}):
+    """Tracks, stubs and spines from the stubs that the rows left; apart holds wider spine spacings."""
     layout, cell = floor.layout, floor.cell
-    channels = {}
-    for row, net, x, y in floor.stubs:
-        channels.setdefault(row, [])
-        if net not in channels[row]:
-            channels[row].append(net)
-    shared = sorted({net for row in channels for net in channels[row]
-                     if sum(net in nets for nets in channels.values()) > 1 or net in ports})
-    spine_x = {net: -1.0 - index * SPINE_PITCH for index, net in enumerate(shared)}
+    channels = {row: tracks for row, (_, tracks) in enumerate(floor.rows)}
+    for row, tracks in channels.items():
+        used = {net for r, net, _, _ in floor.stubs if r == row}
+        assert used == set(tracks), f"channel {row}: tracks {sorted(set(tracks) ^ used)} differ from the row"
+
     track_y = {}
     for row, nets in channels.items():
-        bottom = floor.rows[row][0]
+        bottom, _ = floor.rows[row]
         for index, net in enumerate(nets):
             track_y[row, net] = bottom + 0.8 + index * TRACK_PITCH
+
+    # Spines run on Metal5 near the middle of their net, clear of the Metal4 stubs of every channel that
+    # they tap, so that a net joins its channels without a detour to the block edge.
+    spine_x = {}
+    spine_rows = {}
+    shared = [net for net in dict.fromkeys(n for _, n, _, _ in floor.stubs)
+              if sum(net in nets for nets in channels.values()) > 1 or net in ports]
+    for net in shared:
+        rows = sorted(row for row in channels if net in channels[row])
+        xs = sorted(x for r, n, x, _ in floor.stubs if n == net)
+        # a stub blocks the spine's via where it passes the via's track or ends next to it
+        blocked = [x for r, n, x, _ in floor.stubs if r in rows
+                   and track_y[r, n] < track_y[r, net] + TRACK_PITCH + 0.05]
+        blocked = [(x, STUB_SPACE) for x in blocked]
+        blocked += [(x, apart.get(frozenset((net, other)), STUB_SPACE)) for other, x in spine_x.items()
+                    if not (max(spine_rows[other]) < rows[0] or min(spine_rows[other]) > rows[-1])]
+        middle = xs[len(xs) // 2]
+        step = 0
+        while True:
+            candidate = round(middle + (step // 2 + 1) * SPINE_PITCH / 2 * (1 if step % 2 else -1), 3)
+            if all(abs(candidate - x) >= space for x, space in blocked):
+                break
+            step += 1
+        spine_x[net] = candidate
+        spine_rows[net] = rows
+    floor.spines = spine_x
 
     # tracks
     for (row, net), y in track_y.items():
         xs = [x for r, n, x, _ in floor.stubs if r == row and n == net]
-        left = spine_x.get(net, min(xs))
-        wire(cell, "Metal3", left, y, max(xs), y)
         if net in spine_x:
-            via(layout, cell, left, y, "Metal3", "Metal4")
+            xs.append(spine_x[net])
+            via(layout, cell, spine_x[net], y, "Metal3", "Metal5")
+        wire(cell, "Metal3", min(xs), y, max(xs), y)
 
     # stubs
     for row, net, x, y in floor.stubs:
@@ -202,25 +225,16 @@ def route(floor, ports, label_layer="Metal3"):
     # spines
     for net, x in spine_x.items():
         ys = [y for (row, n), y in track_y.items() if n == net]
-        wire(cell, "Metal4", x, min(ys), x, max(ys))
+        wire(cell, "Metal5", x, min(ys), x, max(ys))
 
     # port labels on the lowest track of each port
     for net in ports:
         y = min(y for (row, n), y in track_y.items() if n == net)
-        label(cell, label_layer, spine_x[net], y, net)
+        label(cell, "Metal3", spine_x[net], y, net)
 
 
 def channel_height(nets):
     return 0.8 + len(nets) * TRACK_PITCH
-
-
-def nets_of(devices):
-    found = []
-    for device in devices:
-        for net in device[3:]:
-            if net not in found:
-                found.append(net)
-    return found
 
 
 # residue OTA
@@ -295,8 +309,7 @@ def draw_ota(layout):
     followers_p = [(10, 0.5, 4, "srcp", "lnp", "vss")]   # xc_sfp
     followers_n = [(10, 0.5, 4, "srcn", "lnn", "vss")]   # xc_sfn
 
-    # Metal1 under the top-plate connection must clear the bottom plates, so every cap gets its own
-    # TopMetal1 strap to the left.
+    # top plate first, as LVS reads a MIM
     caps = [
         (5.2, "csp_t", "csp_b"),                    # xcs1
         (5.2, "outp", "cmctl"),                     # xcc1
@@ -306,25 +319,40 @@ def draw_ota(layout):
         (5.2, "csn_t", "csn_b"),                    # xcs2
     ]
 
+    # Each channel's tracks, from the bottom. Clocks take the top tracks behind the supplies, so that their
+    # stubs cross no other track, cmctl takes the bottom one, so that no stub crosses it, and the halves
+    # of every differential net take neighbouring tracks.
+    clocks = ["phs", "pha", "phs_b", "pha_b"]
     rows = [
-        ("n", [("vss", tail_pair)]),
-        ("n", [("vss", sinks)]),
-        ("n", [("vss", cascodes)]),
-        ("p", [("vdd", sources)]),
-        ("p", [("lnp", followers_p), ("vdd", p_cascodes), ("lnn", followers_n)]),
+        ("n", [("vss", tail_pair)],
+         ["gbp", "gbn", "lsp", "lsn", "vbt", "vss", "tail", "inp", "inn", "foldp", "foldn"]),
+        ("n", [("vss", sinks)],
+         ["srcp", "srcn", "vss", "cmctl", "vbref"]),
+        ("n", [("vss", cascodes)],
+         ["cmctl", "vbref", "vcm", "csp_b", "csn_b", "csp_t", "csn_t", "outp", "outn", "srcp", "srcn",
+          "gnp", "gnn", "lnp", "lnn", "lsp", "lsn", "foldp", "foldn", "vdd", "vss"] + clocks),
+        ("p", [("vdd", sources)],
+         ["gnp", "gnn", "lnp", "lnn", "vbref", "vbt", "ib", "vdd", "foldp", "foldn"]),
+        ("p", [("lnp", followers_p), ("vdd", p_cascodes), ("lnn", followers_n)],
+         ["vcm", "csp_t", "csn_t", "outp", "outn", "srcp", "srcn", "lnp", "lnn", "lsp", "lsn",
+          "gbp", "gbn", "foldp", "foldn", "vss", "vdd"] + clocks),
     ]
-    for kind, groups in rows:
-        nets = [bulk for bulk, _ in groups] + [net for _, devices in groups for net in nets_of(devices)]
-        draw_row(floor, kind, groups, channel_height(set(nets)))
-    draw_caps(floor, caps, channel_height({net for cap in caps for net in cap[1:]}))
-    route(floor, ports)
+    for kind, groups, tracks in rows:
+        draw_row(floor, kind, groups, tracks)
+    draw_caps(floor, caps, ["outp", "outn", "csp_t", "csn_t", "csp_b", "cmctl", "csn_b"])
+    # A femtofarad from a clock onto cmctl moves the output common mode by about 7 mV in amplification,
+    # because cmctl holds charge only on the CMFB capacitors, so clock spines stay 8 um away from it.
+    # The output spines keep 6 um from it too, so that a differential step couples in no common mode.
+    apart = {frozenset(("cmctl", clock)): 8.0 for clock in clocks}
+    apart.update({frozenset(("cmctl", out)): 6.0 for out in ("outp", "outn")})
+    route(floor, ports, apart)
     return cell
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/layout")
-    parser.add_argument("--png", help="also draw the OTA into this PNG (doc/ota_layout.png)")
+    parser.add_argument("--png", help="also draw the OTA into this PNG")
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
 
@@ -333,6 +361,7 @@ def main():
     ota = draw_ota(layout)
     gds = os.path.join(args.out, "ota.gds")
     ota.write(gds)
+    # doc/ota_layout.png comes from --png doc/ota_layout.png
     if args.png:
         write_png(args.png, gds)
 
