@@ -66,7 +66,7 @@ def um(value):
 
 TRACK_PITCH = 0.8
 STUB_SPACE = 1.0
-SPINE_PITCH = 1.0
+SPINE_STEP = 0.5
 
 
 class Floor:
@@ -82,7 +82,7 @@ class Floor:
 
 
 def draw_mos(floor, kind, w, l, ng, gate, even, odd, x, y0):
-    """One PCell with its gate bar and strip bars; returns the width of its slot."""
+    """One PCell with its gate bar and strip bars; returns its slot width and finger width."""
     layout, cell = floor.layout, floor.cell
     pitch = l + 0.38
     finger = w / ng
@@ -169,7 +169,7 @@ def draw_caps(floor, caps, tracks):
     floor.y = y0 + tallest + 1.5
 
 
-def route(floor, ports, apart={}):
+def route(floor, ports, apart):
     """Tracks, stubs and spines from the stubs that the rows left; apart holds wider spine spacings."""
     layout, cell = floor.layout, floor.cell
     channels = {row: tracks for row, (_, tracks) in enumerate(floor.rows)}
@@ -193,21 +193,19 @@ def route(floor, ports, apart={}):
         rows = sorted(row for row in channels if net in channels[row])
         xs = sorted(x for r, n, x, _ in floor.stubs if n == net)
         # a stub blocks the spine's via where it passes the via's track or ends next to it
-        blocked = [x for r, n, x, _ in floor.stubs if r in rows
+        blocked = [(x, STUB_SPACE) for r, n, x, _ in floor.stubs if r in rows
                    and track_y[r, n] < track_y[r, net] + TRACK_PITCH + 0.05]
-        blocked = [(x, STUB_SPACE) for x in blocked]
         blocked += [(x, apart.get(frozenset((net, other)), STUB_SPACE)) for other, x in spine_x.items()
                     if not (max(spine_rows[other]) < rows[0] or min(spine_rows[other]) > rows[-1])]
         middle = xs[len(xs) // 2]
         step = 0
         while True:
-            candidate = round(middle + (step // 2 + 1) * SPINE_PITCH / 2 * (1 if step % 2 else -1), 3)
+            candidate = round(middle + (step // 2 + 1) * SPINE_STEP * (1 if step % 2 else -1), 3)
             if all(abs(candidate - x) >= space for x, space in blocked):
                 break
             step += 1
         spine_x[net] = candidate
         spine_rows[net] = rows
-    floor.spines = spine_x
 
     # tracks
     for (row, net), y in track_y.items():
@@ -244,7 +242,7 @@ def draw_ota(layout):
     floor = Floor(layout, cell)
     ports = ["inp", "inn", "outp", "outn", "vcm", "ib", "phs", "pha", "vdd", "vss"]
 
-    # (kind per row) w, l, ng, gate, even strips, odd strips
+    # w, l, ng, gate, even strips, odd strips; the row gives the kind
     tail_pair = [
         (8, 1, 2, "vbt", "vss", "vbt"),             # xm_dt
         (8, 1, 1, "vbt", "vss", "gbp"),             # xb_csbp
