@@ -318,8 +318,8 @@ def draw_ota(layout):
     ]
 
     # Each channel's tracks, from the bottom. Clocks take the top tracks behind the supplies, so that their
-    # stubs cross no other track, cmctl takes the bottom one, so that no stub crosses it, and the halves
-    # of every differential net take neighbouring tracks.
+    # stubs cross no other track. Under the switches cmctl takes the bottom track, which no stub crosses.
+    # The halves of every differential net take neighbouring tracks.
     clocks = ["phs", "pha", "phs_b", "pha_b"]
     rows = [
         ("n", [("vss", tail_pair)],
@@ -338,9 +338,10 @@ def draw_ota(layout):
     for kind, groups, tracks in rows:
         draw_row(floor, kind, groups, tracks)
     draw_caps(floor, caps, ["outp", "outn", "csp_t", "csn_t", "csp_b", "cmctl", "csn_b"])
-    # A femtofarad from a clock onto cmctl moves the output common mode by about 7 mV in amplification,
-    # because cmctl holds charge only on the CMFB capacitors, so clock spines stay 8 um away from it.
-    # The output spines keep 6 um from it too, so that a differential step couples in no common mode.
+
+    # Charge that a clock couples onto cmctl sits on the CMFB capacitors alone (about 160 fF in
+    # amplification), so each femtofarad of a full clock swing is worth about 7 mV of output common mode.
+    # Clock spines keep 8 um from cmctl, and the output spines 6 um, so that a differential step adds none.
     apart = {frozenset(("cmctl", clock)): 8.0 for clock in clocks}
     apart.update({frozenset(("cmctl", out)): 6.0 for out in ("outp", "outn")})
     route(floor, ports, apart)
