@@ -92,8 +92,10 @@ rcm cmset xota.cmctl 1g
 x1 vin_s eg_s clk_s amp_s first_s low_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vddhv op on ip in pha copy
 
 * Without a path to ground on the capacitor-only nodes the operating point fails at some corners.
-* 1e11 ohm on every node moves a summing node by a few microvolts in the run.
-.option rshunt=1e11
+* 1e12 ohm on every node moves a summing node by under a microvolt in the run. It also sits on every inner node
+* of every device, so on an extracted block with one device a finger it loads the 1 G hints above: 1e11 pulled
+* the extracted OTA's cmctl 0.11 V off its operating point.
+.option rshunt=1e12
 
 * The latches (comparator SR latches, decision and force hold latches, the cycle-1 flag, the bias
 * start-up latch) take their states from the operating point. With hints or .ic for them it failed at

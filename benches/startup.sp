@@ -40,6 +40,8 @@ xlb lota_b lcds_b lcol_b vdd_b vddhv_b 0 loads
 xlc lota_c lcds_c lcol_c vdd_c vddhv_c 0 loads
 xld lota_d lcds_d lcol_d vdd_d vddhv_d 0 loads
 
+.include ../ip/column.sp
+
 * Whole columns with 1 us ramps, e: vdd first, f: vddhv first. The controller is held in reset and drives every
 * converter control pin low, and no clock runs: the CDS amplifier has no feedback, and only the power-good and
 * the clamp keep V_O off the 1.2 V switches. No pixel row is selected, so only the column load holds the line.

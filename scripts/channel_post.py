@@ -11,6 +11,11 @@ import igula_measure as measure  # noqa: E402
 
 PAIRS = 2
 CAL_DIGITS = 14
+PIXELS = 6
+# The fifth pixel lies far beyond full scale; the sixth, dark, shows how the channel recovers from it.
+OVEREXPOSED = 4
+LEVELS = [0, 1, 2, 3]
+IN_RANGE = [0, 1, 2, 3, 5]
 THRESHOLD = 0.6
 VCM = 0.6
 
@@ -118,16 +123,21 @@ def figures(table):
             reset_level = measure.value_at(time, col, reset_time - 1e-9)
             signal_level = measure.value_at(time, col, after[0] - 1e-9)
             levels.append(reset_level - signal_level)
-    if len(codes) < 4 or len(levels) < len(codes):
-        raise measure.MeasureError(f"{len(codes)} valid codes and {len(levels)} finished CDS samples, four of each needed")
-    dsig = np.array(levels[: len(codes)])
+    if len(codes) < PIXELS or len(levels) < PIXELS:
+        raise measure.MeasureError(f"{len(codes)} valid codes and {len(levels)} finished CDS samples, "
+                                   f"{PIXELS} of each needed")
+    codes = np.asarray(codes[:PIXELS])
+    dsig = np.array(levels[:PIXELS])
 
     # the controller's codes against our own rebuild from the same digits; a frame with no pixel held converts
     # VCAL, so the pixel conversions and the valid codes run in step
     rebuilt = [measure.reconstruct(found[number]["digits"][:10], radix) for number in pixel[: len(codes)]]
 
-    # OTA input common mode at the end of every amplifying clock of the pixel conversions
-    common = common_mode(table, found[pixel[0]]["start"], time[-1])
+    # OTA input common mode at the end of every amplifying clock of the pixel conversions in range; the overloaded
+    # conversion is left out
+    starts = [found[number]["start"] for number in pixel] + [time[-1]]
+    common = np.concatenate([common_mode(table, starts[index], starts[index + 1])
+                             for index in range(len(pixel)) if index != OVEREXPOSED])
 
     ideal = measure.ideal_code(dsig)
     values = {"radix": radix, **pair_figures(pairs), **common_mode_figures(table, found, last),
@@ -136,9 +146,12 @@ def figures(table):
         values[f"code_{number}"] = code
         values[f"dsig_{number}_mv"] = level * 1e3
         values[f"ideal_{number}"] = target
-    values["abs_err_lsb"] = measure.absolute_error(codes, dsig)
-    values["endpoint_err_lsb"] = measure.endpoint_error(codes, dsig)
-    values["max_code"] = int(np.max(codes))
+    # the end-point line through the four levels; the absolute error and the top code also over the recovery
+    values["abs_err_lsb"] = measure.absolute_error(codes[IN_RANGE], dsig[IN_RANGE])
+    values["endpoint_err_lsb"] = measure.endpoint_error(codes[LEVELS], dsig[LEVELS])
+    values["max_code"] = int(np.max(codes[IN_RANGE]))
+    values["overexposed_code"] = int(codes[OVEREXPOSED])
+    values["recovery_err_lsb"] = float(abs(codes[-1] - ideal[-1]))
     values["rebuild_diff_lsb"] = float(np.max(np.abs(np.array(rebuilt[: len(codes)]) - codes)))
     values["ota_cm_min_v"] = float(np.min(common))
     values["ota_cm_max_v"] = float(np.max(common))

@@ -252,3 +252,50 @@ def test_recursion_fit_needs_the_residue_nodes():
     del table["xcol.phx"]
     with pytest.raises(measure.MeasureError, match="xcol.phx"):
         channel_post.figures(table)
+
+
+# Pixel frames of the channel bench: four levels, an overexposed pixel and a dark one
+LEVELS_V = [0.2, 0.8, 0.02, 0.45, 1.2, 0.0]
+
+
+def play_pixel(recorder, dsig, code):
+    """A CDS sample of dsig, a conversion and the code's valid pulse."""
+    recorder.clock(s1=1.2, col=1.6)
+    recorder.clock(s1=0.0)
+    recorder.clock(s2=1.2, col=1.6 - dsig)
+    recorder.clock(s2=0.0)
+    play(recorder, convert(min(dsig, 0.8) / 2, 0.99, 10))
+    bits = {f"code{bit}": 1.2 * ((code >> bit) & 1) for bit in range(10)}
+    recorder.clock(valid=1.2, **bits)
+    recorder.clock(valid=0.0)
+
+
+def pixel_run(codes):
+    recorder = Recorder()
+    recorder.clock()
+    play_attempt(recorder, 0.99)
+    for dsig, code in zip(LEVELS_V, codes):
+        play_pixel(recorder, dsig, code)
+    return channel_post.figures(recorder.table())
+
+
+def nominal_codes():
+    return [min(1023, int(round(code))) for code in measure.ideal_code(LEVELS_V)]
+
+
+def test_the_overexposed_pixel_stays_out_of_the_range_figures():
+    found = pixel_run(nominal_codes())
+    assert found["overexposed_code"] == 1023
+    assert found["max_code"] < 1023
+    assert found["abs_err_lsb"] < 0.5
+    assert found["endpoint_err_lsb"] < 0.5
+    assert found["recovery_err_lsb"] < 0.5
+
+
+def test_a_slow_recovery_shows_in_the_absolute_error_only():
+    codes = nominal_codes()
+    codes[-1] += 20
+    found = pixel_run(codes)
+    assert found["recovery_err_lsb"] == pytest.approx(20, abs=0.5)
+    assert found["abs_err_lsb"] == pytest.approx(20, abs=0.5)
+    assert found["endpoint_err_lsb"] < 0.5

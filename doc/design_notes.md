@@ -171,6 +171,30 @@ auto-zero), and the residue difference 0.058 mV.
 **The loop bench's operating point fails at ss_cold and -20 C (loop).** Each of its three OTA copies converges alone,
 but the whole deck does not, even with more stepping or rshunt = 1e11.
 
+## Residue OTA layout
+
+**Settling 51.4 ns and an input common mode 78 mV above VCM on the first drawing (settle, ss_cold, -20 C,
+extracted).** The schematic gives 34.5 ns and 1.4 mV, and the loop's unity-gain frequency at tt fell from 51.3 to
+45.8 MHz. The first drawing joined every net's channel tracks on Metal4 spines at the left edge of the block, which
+came to 940 fF of wiring, with 63 to 77 fF on each fold node, and cmctl ran beside the phs_b and pha spines, about
+7 fF from clocks. The spines now run on Metal5 near the middle of their net, clocks take the top tracks of each
+channel and cmctl the bottom track under the switches, and clock spines keep 8 um from cmctl and the output
+spines 6 um. That leaves 650 fF of wiring, 42 to 47 fF on a fold node and 1.7 fF from clocks onto cmctl, and
+48.4 MHz in the loop bench at tt.
+
+**The settle bench started the extracted OTA with its common mode off (settle, ss_cold, -20 C).** The bench's
+1e11 ohm shunt sits on every node, the devices' own inner nodes included, and the extraction gives the sinks xm9
+and xm10 one device a finger, so cmctl carried 30 such shunts and drew about 107 pA against about 20 pA with the
+two schematic devices. Across the 1 Gohm that sets cmctl's operating point that is about 0.11 V, so the run
+started with the output common mode 86 mV high and the switched-capacitor CMFB did not recover within 250 ns
+(43.3 ns, 62 mV). The settle and az_memory benches now use 1e12 ohm, which still gives every case an operating
+point at ff_hot and -20 C. With the extracted OTA the bench then settles in 35.8 ns at ss_cold and -20 C (34.5 ns
+on the schematic) with the input common mode 2.4 mV from VCM, and in 27.1 ns at ff_hot and -20 C.
+
+**DRC errors on Via3, Metal3 and Metal4 where a spine met a stub of its own net (ota, kit DRC).** The spine search
+let a spine's via land closer than a stub's width to a via of its own net, which merged cuts and left notches.
+Stubs of the spine's own net now block the spine like any other.
+
 ## Converter timing
 
 **The first channel run rejected its calibration (channel, tt).** With d1 forced to 0 the tail read
