@@ -12,16 +12,6 @@ xcazp2 azp ota_inn cap_cmim w=33.7u l=33.7u
 xcazn1 azn ota_inp cap_cmim w=33.7u l=33.7u
 xcazn2 azn ota_inp cap_cmim w=33.7u l=33.7u
 
-* wire loads
-xcw_xp xp vss cparasitic c=10f
-xcw_xn xn vss cparasitic c=10f
-xcw_t1p t1p vss cparasitic c=5f
-xcw_t1n t1n vss cparasitic c=5f
-xcw_ota_inp ota_inp vss cparasitic c=5f
-xcw_ota_inn ota_inn vss cparasitic c=5f
-xcw_outp outp vss cparasitic c=20f
-xcw_outn outn vss cparasitic c=20f
-
 * phase complements
 xi_rstp rst_b rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ also drives the output short
 xi_rstn rst_b rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -1,0 +1,426 @@
+"""Igula's drawn blocks, placed from the IHP SG13G2 PCells and wired by hand-written coordinates."""
+
+import os
+import pathlib
+import re
+import sys
+
+import klayout.db as db
+
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
+sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
+
+
+# shared helpers
+
+def pcell(layout, name, **params):
+    return layout.create_cell(name, "SG13_dev", params)
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    layout = cell.layout()
+    cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via(cell, x, y, bottom, top, pad=0.29):
+    """Stacked cuts from metal level bottom to top (1 is Metal1), with a pad on every level."""
+    for level in range(bottom, top + 1):
+        # inner pads are stretched to the metal's least area
+        height = pad if level in (bottom, top) else 0.52
+        rect(cell, METALS[level - 1], x - pad / 2, y - height / 2, x + pad / 2, y + height / 2)
+        if level < top:
+            rect(cell, CUTS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def wire(cell, level, x1, y1, x2, y2, width=0.2):
+    half = width / 2
+    rect(cell, METALS[level - 1], min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def label(cell, level, x, y, text):
+    layout = cell.layout()
+    number = LAYERS[METALS[level - 1]][0]
+    cell.shapes(layout.layer(number, 25)).insert(db.DText(text, x, y))
+
+
+def write_png(gds, cell_name, path, size=900):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(str(gds))
+    view.load_layer_props(KIT + "/tech/sg13g2.lyp")
+    view.select_cell(view.cellview(0).layout().cell(cell_name).cell_index(), 0)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(path), size, size)
+
+
+def read_devices(path):
+    """{name: (model, nets, params)} of a SPICE subcircuit's MOS and MIM devices."""
+    text = re.sub(r"\n\+", " ", pathlib.Path(path).read_text())
+    devices = {}
+    for line in text.splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or not fields[0].startswith("x"):
+            continue
+        params = dict(field.split("=") for field in fields if "=" in field)
+        words = [field for field in fields if "=" not in field]
+        devices[words[0]] = (words[-1], words[1:-1], params)
+    return devices
+
+
+def micron(value):
+    return float(value.rstrip("u"))
+
+
+# mdac
+
+# Summing nodes sit on the lowest tracks, each between two vss tracks and under a vss Metal4 plate.
+SHIELDED = ["vss", "t1p", "vss", "xp", "vss", "ota_inn", "vss", "ota_inp", "vss", "xn", "vss", "t1n", "vss"]
+TRACKS = SHIELDED + """
+    b1p b2p azp b1n b2n azn outp outn vo vrefa vcal vrp vrn vcm
+    rst rst_b smp az az_b az_outer az_in az_in_b xg_azi_0 ser ser_b tie tie_b phs phs_b t1x t1x_b phx phx_b
+    sel_vcal sel_vcal_b eg_int eg_int_b smp_vo_b xg_svo_0 smp_vo smp_cal_b xg_scal_0 smp_eg_b xg_seg_0 smp_eg
+    c2hold_b xg_c2h_0 rst_low_b xg_rlo_0 rst_low rst_high_b xg_rhi_0 rst_high c2vcm xg_c2v_0 c2vcm_b
+    q_hi d_hi_m d_hi_mb d_hi q_lo d_lo_m d_lo_mb d_lo
+    force_en force_en_m force_en_mb force_en_h force_d force_d_m force_d_mb force_d_h
+    force_en_b pa1 pa1_b d_lo_b dec_n1 xd_n1_0 dec_n2 xd_n2_0 up xd_up_0 xd_up_1 dn xd_dn_0 xd_dn_1
+    mid xd_mid_0 pha g_up_b xd_gup_0 g_up g_dn_b xd_gdn_0 g_dn g_mid_b xd_gmid_0 g_mid
+""".split()
+
+# Left to right; the script puts the nMOS in the lower row and the pMOS in the upper one.
+PLACEMENT = """
+    tie
+    xs_b1p_rstn xs_b1p_rstp xs_b1p_von xs_b1p_vop xs_b1p_cal xs_b1p_outn xs_b1p_outp xs_b1p_vrp xs_b1p_vrn
+    xs_b1p_vcmn xs_b1p_vcmp xs_b2p_vcmn xs_b2p_vcmp xs_b2p_rstn xs_b2p_rstp xs_b2p_von xs_b2p_vop
+    xs_b2p_outn xs_b2p_outp
+    xs_t1pn xs_t1pp xs_t1p_rstn xs_t1p_rstp xs_serpn xs_serpp xs_azpn xs_azpp xs_az_innn xs_az_innp
+    xs_xsn xs_xsp xs_b2sn xs_b2sp xs_tien xs_tiep xs_outsn xs_outsp
+    xs_az_inpn xs_az_inpp xs_aznn xs_aznp xs_sernn xs_sernp xs_t1n_rstn xs_t1n_rstp xs_t1nn xs_t1np
+    xs_b2n_outn xs_b2n_outp xs_b2n_ra xs_b2n_rstn xs_b2n_rstp xs_b2n_vcmn xs_b2n_vcmp
+    xs_b1n_vcmn xs_b1n_vcmp xs_b1n_vrp xs_b1n_vrn xs_b1n_outn xs_b1n_outp xs_b1n_ra xs_b1n_rstn xs_b1n_rstp
+    xi_rstp xi_rstn xi_azp xi_azn xi_azlp xi_azln xi_serp xi_sern xi_tiep xi_tien xi_phxp xi_phxn
+    xi_phsp xi_phsn xi_t1xp xi_t1xn xg_azip0 xg_azip1 xg_azin0 xg_azin1 xi_azip xi_azin
+    xi_svp xi_svn xi_egp xi_egn xg_svop0 xg_svop1 xg_svon0 xg_svon1 xi_svop xi_svon
+    xg_scalp0 xg_scalp1 xg_scaln0 xg_scaln1 xg_segp0 xg_segp1 xg_segn0 xg_segn1 xi_segp xi_segn
+    xg_c2hp0 xg_c2hp1 xg_c2hn0 xg_c2hn1 xg_rlop0 xg_rlop1 xg_rlon0 xg_rlon1
+    xg_rhip0 xg_rhip1 xg_rhin0 xg_rhin1 xi_rhip xi_rhin xg_c2vp0 xg_c2vp1 xg_c2vn0 xg_c2vn1
+    xi_rlop xi_rlon xi_c2vp xi_c2vn
+    xl_d_hi_inn xl_d_hi_inp xl_d_hi_i1p xl_d_hi_i1n xl_d_hi_i2p xl_d_hi_i2n xl_d_hi_fbn xl_d_hi_fbp
+    xl_d_lo_inn xl_d_lo_inp xl_d_lo_i1p xl_d_lo_i1n xl_d_lo_i2p xl_d_lo_i2n xl_d_lo_fbn xl_d_lo_fbp
+    xl_force_en_inn xl_force_en_inp xl_force_en_i1p xl_force_en_i1n xl_force_en_i2p xl_force_en_i2n
+    xl_force_en_fbn xl_force_en_fbp
+    xl_force_d_inn xl_force_d_inp xl_force_d_i1p xl_force_d_i1n xl_force_d_i2p xl_force_d_i2n
+    xl_force_d_fbn xl_force_d_fbp
+    xd_fep xd_fen xd_pa1p xd_pa1n xd_dlop xd_dlon xd_n1p0 xd_n1p1 xd_n1n0 xd_n1n1 xd_n2p0 xd_n2p1 xd_n2n0 xd_n2n1
+    xd_upp0 xd_upp1 xd_upp2 xd_upn0 xd_upn1 xd_upn2 xd_dnn0 xd_dnn1 xd_dnn2 xd_dnp0 xd_dnp1 xd_dnp2
+    xd_midn0 xd_midn1 xd_midp0 xd_midp1 xd_gupp0 xd_gupp1 xd_gupn0 xd_gupn1 xd_gupp xd_gupn
+    xd_gdnp0 xd_gdnp1 xd_gdnn0 xd_gdnn1 xd_gdnp xd_gdnn xd_gmidp0 xd_gmidp1 xd_gmidn0 xd_gmidn1 xd_gmidp xd_gmidn
+    tie
+""".split()
+
+PITCH = 0.51        # contact columns of a device, and so of its straps
+TRACK_PITCH = 0.5
+UNIT = 12.9         # C1 and C2 units
+AZ_UNIT = 33.7      # auto-zero capacitors
+GAP = 5.0           # between MIM units
+ARRAY_PITCH = UNIT + GAP
+LANE_PITCH = 0.6
+
+
+class Row:
+    """One row of devices: local y grows from the rail towards the track field."""
+
+    def __init__(self, base, sign, rail):
+        self.base, self.sign, self.rail = base, sign, rail
+
+    def y(self, local):
+        return self.base + self.sign * local
+
+    def rect(self, cell, layer, x1, y1, x2, y2):
+        rect(cell, layer, x1, self.y(y1), x2, self.y(y2))
+
+
+def draw_device(cell, row, x, model, nets, params):
+    """Places one MOS at x and returns its terminals as (net, x, local y)."""
+    layout = cell.layout()
+    width, fingers = micron(params["w"]), int(params.get("ng", 1))
+    device = pcell(layout, "nmos" if "nmos" in model else "pmos", w=params["w"], l=params["l"], ng=fingers)
+    mirror = db.DTrans.R0 if row.sign > 0 else db.DTrans.M0
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(mirror, x, row.base)))
+    drain, gate, source = nets[0], nets[1], nets[2]
+    finger = width / fingers
+
+    # gate bar and contact beyond the drain side, one column past the last strip
+    gate_x = x + 0.15 + PITCH * (fingers + 1)
+    for index in range(fingers):
+        row.rect(cell, "GatPoly", x + 0.34 + PITCH * index, finger + 0.1, x + 0.47 + PITCH * index, finger + 0.3)
+    row.rect(cell, "GatPoly", x + 0.34, finger + 0.25, gate_x + 0.15, finger + 0.55)
+    row.rect(cell, "Cont", gate_x - 0.08, finger + 0.32, gate_x + 0.08, finger + 0.48)
+    row.rect(cell, "Metal1", gate_x - 0.15, finger + 0.23, gate_x + 0.15, finger + 0.57)
+    terminals = [(gate, gate_x, finger + 0.40)]
+
+    for index in range(fingers + 1):
+        strip = x + 0.15 + PITCH * index
+        net = source if index % 2 == 0 else drain
+        if net == row.rail:
+            row.rect(cell, "Metal1", strip - 0.08, -0.76, strip + 0.08, 0.0)
+        else:
+            terminals.append((net, strip, finger - 0.145))
+    return terminals, PITCH * (fingers + 2)
+
+
+def draw_mdac(layout):
+    devices = read_devices(ROOT / "ip/mdac.sp")
+    top = layout.create_cell("mdac")
+    track_index = {}
+    for index, net in enumerate(TRACKS):
+        track_index.setdefault(net, []).append(index)
+    mos = {name: device for name, device in devices.items() if device[0].startswith("sg13_lv")}
+    missing = sorted(set(mos) - set(PLACEMENT)) + sorted(set(net for _, nets, _ in mos.values() for net in nets[:3]) - set(TRACKS) - {"vdd"})
+    if missing:
+        raise SystemExit(f"not placed or without a track: {' '.join(missing)}")
+
+    # rows and track field
+    n_height = max(micron(params["w"]) / int(params.get("ng", 1)) for model, _, params in mos.values() if "nmos" in model)
+    p_height = max(micron(params["w"]) / int(params.get("ng", 1)) for model, _, params in mos.values() if "pmos" in model)
+    nrow = Row(2.0, 1, "vss")
+    field = nrow.y(n_height) + 1.6
+    track_y = [field + TRACK_PITCH * index for index in range(len(TRACKS))]
+    prow = Row(track_y[-1] + 1.6 + p_height, -1, "vdd")
+    array_y = prow.y(-2.0) + 8.0
+
+    def track(net):
+        return track_y[track_index[net][-1]]
+
+    spans = {index: [] for index in range(len(TRACKS))}
+
+    def land(net, x):
+        index = track_index[net][-1]
+        spans[index].append(x)
+        return track_y[index]
+
+    # capacitor columns: auto-zero halves outside, the unit array between them
+    az_left = 0.0
+    array_x = az_left + AZ_UNIT + 10.0
+    az_right = array_x + 4 * ARRAY_PITCH - GAP + 10.0
+    az_y = [array_y - 2.9, array_y - 2.9 + AZ_UNIT + GAP]
+    windows = []
+    lanes = []
+
+    def mim(x, y, size):
+        top.insert(db.DCellInstArray(pcell(layout, "cmim", w=f"{size}u", l=f"{size}u").cell_index(), db.DTrans(x, y)))
+
+    def plate_tap(x, y, size, side, height, kind, dummy=False):
+        """A via4 point for a unit's plate: kind "bottom" is its Metal5, "top" its TopMetal1."""
+        edge = x if side < 0 else x + size
+        centre = edge + side * 1.7
+        if kind == "bottom":
+            rect(top, "Metal5", edge + side * 0.5, y + height - 0.36, centre + side * 0.36, y + height + 0.36)
+        else:
+            rect(top, "Metal5", centre - 0.36, y + height - 0.36, centre + 0.36, y + height + 0.36)
+            rect(top, "TopVia1", centre - 0.21, y + height - 0.21, centre + 0.21, y + height + 0.21)
+            rect(top, "TopMetal1", edge - side * 0.5, y + height - 0.82, centre + side * 0.63, y + height + 0.82)
+            if dummy:
+                rect(top, "Metal5", edge, y + height - 0.36, centre, y + height + 0.36)
+        return centre, y + height
+
+    def dummy_short(x, y, size, direction):
+        """Ties a dummy's plates together through a tab on its outer side."""
+        if direction in ("left", "right"):
+            plate_tap(x, y, size, -1 if direction == "left" else 1, size / 2, "top", dummy=True)
+            return
+        edge = y if direction == "down" else y + size
+        side = -1 if direction == "down" else 1
+        centre, middle = edge + side * 1.7, x + size / 2
+        rect(top, "Metal5", middle - 0.36, edge, middle + 0.36, centre + side * 0.36)
+        rect(top, "TopVia1", middle - 0.21, centre - 0.21, middle + 0.21, centre + 0.21)
+        rect(top, "TopMetal1", middle - 0.82, edge - side * 0.5, middle + 0.82, centre + side * 0.63)
+
+    def bundle(start, step, taps):
+        """Metal4 lanes from plate taps down to their tracks, with a vss lane on each side of every one."""
+        order = []
+        for net, point in taps:
+            order += [("vss", None), (net, point)]
+        order.append(("vss", None))
+        tops = array_y + 4 * ARRAY_PITCH
+        for position, (net, point) in enumerate(order):
+            x = start + step * position
+            if point is None:
+                outer = [tap[1][1] for tap in order[position + 1:] if tap[1] is not None]
+                upper = min(outer) - 0.6 if outer else tops
+            else:
+                upper = point[1]
+                wire(top, 4, point[0], upper, x, upper, 0.3)
+                via(top, point[0], upper, 4, 5)
+            lower = land(net, x) if net != "vss" else track_y[len(SHIELDED) - 1]
+            wire(top, 4, x, upper, x, lower, 0.3)
+            via(top, x, lower, 3, 4)
+            lanes.append((net, x, lower))
+        low, high = sorted([start, start + step * (len(order) - 1)])
+        windows.append((low - 1.0, high + 1.0))
+        return start, step
+
+    # auto-zero capacitors, each side split across both columns
+    az_units = [(az_left, az_y[1], "azp", "ota_inn"), (az_left, az_y[0], "azn", "ota_inp"),
+                (az_right, az_y[1], "azn", "ota_inp"), (az_right, az_y[0], "azp", "ota_inn")]
+    for x, y, _, _ in az_units:
+        mim(x, y, AZ_UNIT)
+    for column, side in ((az_left, 1), (az_right, -1)):
+        taps = []
+        for x, y, upper_net, lower_net in sorted((unit for unit in az_units if unit[0] == column), key=lambda unit: unit[1]):
+            taps.append((lower_net, plate_tap(x, y, AZ_UNIT, side, 3.0, "bottom")))
+            taps.append((upper_net, plate_tap(x, y, AZ_UNIT, side, 12.0, "top")))
+        edge = column + (AZ_UNIT if side > 0 else 0.0)
+        bundle(edge + side * 2.7, side * LANE_PITCH, taps)
+
+    # C1 and C2 on the diagonals of a 2 x 2 core, ringed by shorted dummies
+    core = {(1, 2): ("b1p", "t1p"), (1, 1): ("b2p", "xp"), (2, 1): ("b1n", "t1n"), (2, 2): ("b2n", "xn")}
+    for column in range(4):
+        for row in range(4):
+            x, y = array_x + column * ARRAY_PITCH, array_y + row * ARRAY_PITCH
+            mim(x, y, UNIT)
+            if (column, row) in core:
+                continue
+            direction = "down" if row == 0 else "up" if row == 3 else "left" if column == 0 else "right"
+            dummy_short(x, y, UNIT, direction)
+    for column in (1, 2):
+        side = -1 if column == 1 else 1
+        taps = []
+        for row in (1, 2):
+            x, y = array_x + column * ARRAY_PITCH, array_y + row * ARRAY_PITCH
+            top_net, bottom_net = core[column, row]
+            taps.append((bottom_net, plate_tap(x, y, UNIT, side, 2.0, "bottom")))
+            taps.append((top_net, plate_tap(x, y, UNIT, side, 7.0, "top")))
+        edge = array_x + column * ARRAY_PITCH + (0.0 if side < 0 else UNIT)
+        bundle(edge + side * 2.6, side * LANE_PITCH, taps)
+
+        # dummy ring bridge over the innermost vss lane, which ties the ring to vss
+        lane_x = edge + side * 2.6
+        bridge_y = array_y + UNIT / 2
+        rect(top, "Metal5", edge + side * 0.5, bridge_y - 0.5, edge + side * (GAP - 0.5), bridge_y + 0.5)
+        via(top, lane_x, bridge_y, 4, 5)
+
+    # Metal5 bridges around the dummy ring
+    ring = [(0, row) for row in range(4)] + [(column, 3) for column in range(1, 4)] + [(3, row) for row in (2, 1, 0)] + [(2, 0), (1, 0)]
+    for (c1, r1), (c2, r2) in zip(ring, ring[1:]):
+        x1, y1 = array_x + min(c1, c2) * ARRAY_PITCH, array_y + min(r1, r2) * ARRAY_PITCH
+        if r1 == r2:
+            rect(top, "Metal5", x1 + UNIT, y1 + UNIT / 2 - 0.5, x1 + ARRAY_PITCH, y1 + UNIT / 2 + 0.5)
+        else:
+            rect(top, "Metal5", x1 + UNIT / 2 - 0.5, y1 + UNIT, x1 + UNIT / 2 + 0.5, y1 + ARRAY_PITCH)
+
+    # devices, packed left to right around the lane windows of the upper row
+    cursor = {"nmos": 0.0, "pmos": 0.0}
+    terminals = []
+    ties = []
+    for name in PLACEMENT:
+        if name == "tie":
+            ties.append(cursor["nmos"] + PITCH)
+            cursor["nmos"] += 2 * PITCH
+            continue
+        model, nets, params = mos[name]
+        kind = "nmos" if "nmos" in model else "pmos"
+        row = nrow if kind == "nmos" else prow
+        fingers = int(params.get("ng", 1))
+        width = PITCH * (fingers + 2)
+        x = cursor[kind]
+        while kind == "pmos" and any(x < high and x + width > low for low, high in windows):
+            x += PITCH
+        found, width = draw_device(top, row, x, model, nets, params)
+        terminals += [(row, net, tx, ty) for net, tx, ty in found]
+        cursor[kind] = x + width
+    length = max(cursor.values())
+
+    # straps from terminals to tracks
+    slots = []
+    for row, net, x, local in terminals:
+        y = land(net, x)
+        if row is nrow:
+            via(top, x, row.y(local), 1, 2)
+            wire(top, 2, x, row.y(local), x, y)
+            via(top, x, y, 2, 3)
+        else:
+            via(top, x, row.y(local), 1, 4)
+            wire(top, 4, x, row.y(local), x, y)
+            via(top, x, y, 3, 4)
+            slots.append((x, y))
+    slots += [(x, y) for net, x, y in lanes if net != "vss"]
+
+    # rails with their substrate and well taps
+    start, end = -1.0, length + 1.0
+    tap = pcell(layout, "ptap1", w=f"{end - start:.2f}u", l="0.78u")
+    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(start, nrow.y(-1.6))))
+    nrow.rect(top, "Metal1", start, -1.55, end, -0.75)
+    tap = pcell(layout, "ntap1", w=f"{end - start:.2f}u", l="1u")
+    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(start, prow.y(-0.6) )))
+    prow.rect(top, "Metal1", start, -1.55, end, -0.65)
+    rect(top, "NWell", start - 0.6, prow.y(p_height + 0.9), end + 0.6, prow.y(-2.0))
+    label(top, 1, start + 0.5, nrow.y(-1.15), "vss")
+    label(top, 1, start + 0.5, prow.y(-1.1), "vdd")
+
+    # vss ties from the lower rail to every shield track
+    shield_tracks = [track_y[index] for index, net in enumerate(SHIELDED) if net == "vss"]
+    for x in ties:
+        via(top, x, nrow.y(-1.15), 1, 2)
+        wire(top, 2, x, nrow.y(-1.15), x, shield_tracks[-1])
+        for y in shield_tracks:
+            via(top, x, y, 2, 3)
+
+    # tracks and port labels
+    ports = "vo vrefa vcal vrp vrn vcm outp outn ota_inp ota_inn rst smp az ser tie phx phs t1x pha pa1 eg_int force_en force_d sel_vcal q_hi q_lo d_hi d_lo".split()
+    left, right = min(start, az_left), max(end, az_right + AZ_UNIT)
+    for index, net in enumerate(TRACKS):
+        xs = spans[index]
+        low, high = (left, right) if net == "vss" else (min(xs), max(xs))
+        wire(top, 3, low, track_y[index], high, track_y[index], 0.26)
+        if net in ports:
+            label(top, 3, low, track_y[index], net)
+
+    # vss plate over the shielded tracks, slotted where straps and lanes come down to them
+    plate = db.Region(db.Box(db.DBox(left, track_y[0] - 0.13, right, track_y[len(SHIELDED) - 1] + 0.13).to_itype(layout.dbu)))
+    for x, y in slots:
+        if y <= track_y[len(SHIELDED) - 1] + 0.01:
+            plate -= db.Region(db.DBox(x - 0.46, y - 0.5, x + 0.46, track_y[len(SHIELDED) - 1] + 1.0).to_itype(layout.dbu))
+    plate = plate.sized(-105).sized(105)
+    top.shapes(layout.layer(*LAYERS["Metal4"])).insert(plate)
+    for y in shield_tracks:
+        x = left + 1.0
+        while x < right - 1.0:
+            cut = db.Region(db.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2).to_itype(layout.dbu))
+            if (cut - plate).is_empty():
+                rect(top, "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            x += 2.0
+    return top
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    mdac = draw_mdac(layout)
+    out = ROOT / "build/layout"
+    out.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out / "mdac.gds"))
+    box = mdac.dbbox()
+    print(f"mdac {box.width():.1f} x {box.height():.1f} um")
+
+    # The PNG is made here from the drawn cell, for the documents.
+    write_png(out / "mdac.gds", "mdac", ROOT / "doc/mdac_layout.png")
+
+
+if __name__ == "__main__":
+    main()
