@@ -89,9 +89,10 @@ def micron(value):
 
 # mdac
 
-# Summing nodes sit on the lowest tracks, each between two vss tracks and under a vss Metal4 plate.
+# Summing nodes sit on the highest tracks, next to the lanes from the plates, each between two vss tracks
+# and under a vss Metal5 plate.
 SHIELDED = ["vss", "t1p", "vss", "xp", "vss", "ota_inn", "vss", "ota_inp", "vss", "xn", "vss", "t1n", "vss"]
-TRACKS = SHIELDED + """
+TRACKS = """
     b1p b2p azp b1n b2n azn outp outn vo vrefa vcal vrp vrn vcm
     rst rst_b smp az az_b az_outer az_in az_in_b xg_azi_0 ser ser_b tie tie_b phs phs_b t1x t1x_b phx phx_b
     sel_vcal sel_vcal_b eg_int eg_int_b smp_vo_b xg_svo_0 smp_vo smp_cal_b xg_scal_0 smp_eg_b xg_seg_0 smp_eg
@@ -100,7 +101,7 @@ TRACKS = SHIELDED + """
     force_en force_en_m force_en_mb force_en_h force_d force_d_m force_d_mb force_d_h
     force_en_b pa1 pa1_b d_lo_b dec_n1 xd_n1_0 dec_n2 xd_n2_0 up xd_up_0 xd_up_1 dn xd_dn_0 xd_dn_1
     mid xd_mid_0 pha g_up_b xd_gup_0 g_up g_dn_b xd_gdn_0 g_dn g_mid_b xd_gmid_0 g_mid
-""".split()
+""".split() + SHIELDED
 
 # Left to right; the script puts the nMOS in the lower row and the pMOS in the upper one.
 PLACEMENT = """
@@ -108,9 +109,9 @@ PLACEMENT = """
     xs_b1p_rstn xs_b1p_rstp xs_b1p_von xs_b1p_vop xs_b1p_cal xs_b1p_outn xs_b1p_outp xs_b1p_vrp xs_b1p_vrn
     xs_b1p_vcmn xs_b1p_vcmp xs_b2p_vcmn xs_b2p_vcmp xs_b2p_rstn xs_b2p_rstp xs_b2p_von xs_b2p_vop
     xs_b2p_outn xs_b2p_outp
-    xs_t1pn xs_t1pp xs_t1p_rstn xs_t1p_rstp xs_serpn xs_serpp xs_azpn xs_azpp xs_az_innn xs_az_innp
-    xs_xsn xs_xsp xs_b2sn xs_b2sp xs_tien xs_tiep xs_outsn xs_outsp
-    xs_az_inpn xs_az_inpp xs_aznn xs_aznp xs_sernn xs_sernp xs_t1n_rstn xs_t1n_rstp xs_t1nn xs_t1np
+    xs_azpn xs_azpp xs_az_innn xs_az_innp xs_t1p_rstn xs_t1p_rstp xs_t1pn xs_t1pp xs_serpn xs_serpp
+    xs_xsn xs_xsp xs_tien xs_tiep xs_b2sn xs_b2sp xs_outsn xs_outsp
+    xs_sernn xs_sernp xs_t1nn xs_t1np xs_t1n_rstn xs_t1n_rstp xs_az_inpn xs_az_inpp xs_aznn xs_aznp
     xs_b2n_outn xs_b2n_outp xs_b2n_ra xs_b2n_rstn xs_b2n_rstp xs_b2n_vcmn xs_b2n_vcmp
     xs_b1n_vcmn xs_b1n_vcmp xs_b1n_vrp xs_b1n_vrn xs_b1n_outn xs_b1n_outp xs_b1n_ra xs_b1n_rstn xs_b1n_rstp
     xi_rstp xi_rstn xi_azp xi_azn xi_azlp xi_azln xi_serp xi_sern xi_tiep xi_tien xi_phxp xi_phxn
@@ -132,6 +133,10 @@ PLACEMENT = """
     xd_gdnp0 xd_gdnp1 xd_gdnn0 xd_gdnn1 xd_gdnp xd_gdnn xd_gmidp0 xd_gmidp1 xd_gmidn0 xd_gmidn1 xd_gmidp xd_gmidn
     tie
 """.split()
+
+# Switches on the summing nodes, nMOS too, go in the upper row, drawn at its track side to keep the
+# summing nets short.
+SUMMING = re.compile(r"xs_(t1p|t1n|serp|sern|xs|tie|az_in)")
 
 PITCH = 0.51        # contact columns of a device, and so of its straps
 TRACK_PITCH = 0.5
@@ -180,6 +185,8 @@ def draw_device(cell, row, x, model, nets, params):
         if net == row.rail:
             row.rect(cell, "Metal1", strip - 0.08, -0.76, strip + 0.08, 0.0)
         else:
+            # pad stretched past a short strip to the least Metal1 area
+            row.rect(cell, "Metal1", strip - 0.145, finger - 0.4, strip + 0.145, finger)
             terminals.append((net, strip, finger - 0.145))
     return terminals, PITCH * (fingers + 2)
 
@@ -201,12 +208,10 @@ def draw_mdac(layout):
     nrow = Row(2.0, 1, "vss")
     field = nrow.y(n_height) + 1.6
     track_y = [field + TRACK_PITCH * index for index in range(len(TRACKS))]
-    prow = Row(track_y[-1] + 1.6 + p_height, -1, "vdd")
+    prow = Row(track_y[-1] + 3.5 + p_height, -1, "vdd")
     array_y = prow.y(-2.0) + 8.0
 
-    def track(net):
-        return track_y[track_index[net][-1]]
-
+    shield_low = len(TRACKS) - len(SHIELDED)
     spans = {index: [] for index in range(len(TRACKS))}
 
     def land(net, x):
@@ -267,7 +272,7 @@ def draw_mdac(layout):
                 upper = point[1]
                 wire(top, 4, point[0], upper, x, upper, 0.3)
                 via(top, point[0], upper, 4, 5)
-            lower = land(net, x) if net != "vss" else track_y[len(SHIELDED) - 1]
+            lower = land(net, x) if net != "vss" else track_y[shield_low]
             wire(top, 4, x, upper, x, lower, 0.3)
             via(top, x, lower, 3, 4)
             lanes.append((net, x, lower))
@@ -325,32 +330,43 @@ def draw_mdac(layout):
             rect(top, "Metal5", x1 + UNIT / 2 - 0.5, y1 + UNIT, x1 + UNIT / 2 + 0.5, y1 + ARRAY_PITCH)
 
     # devices, packed left to right around the lane windows of the upper row
-    cursor = {"nmos": 0.0, "pmos": 0.0}
+    cursor = {"lower": 0.0, "upper": 0.0}
     terminals = []
     ties = []
+    wells_out = []
     for name in PLACEMENT:
         if name == "tie":
-            ties.append(cursor["nmos"] + PITCH)
-            cursor["nmos"] += 2 * PITCH
+            ties.append(cursor["lower"] + PITCH)
+            cursor["lower"] += 2 * PITCH
             continue
         model, nets, params = mos[name]
-        kind = "nmos" if "nmos" in model else "pmos"
-        row = nrow if kind == "nmos" else prow
         fingers = int(params.get("ng", 1))
-        width = PITCH * (fingers + 2)
-        x = cursor[kind]
-        while kind == "pmos" and any(x < high and x + width > low for low, high in windows):
+        finger = micron(params["w"]) / fingers
+        summing = bool(SUMMING.match(name))
+        side = "upper" if summing or "pmos" in model else "lower"
+        island = summing and "nmos" in model
+        width = PITCH * (fingers + 2) + (2.1 if island else 0.0)
+        x = cursor[side]
+        while side == "upper" and any(x < high and x + width > low for low, high in windows):
             x += PITCH
-        found, width = draw_device(top, row, x, model, nets, params)
+        cursor[side] = x + width
+        row = nrow if side == "lower" else prow
+        if summing:
+            row = Row(prow.y(p_height - finger), -1, "")
+        if island:
+            # nMOS in the upper row: a hole in the well with its own substrate tap
+            tap = pcell(layout, "ptap1", w="0.78u", l="0.78u")
+            top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(x + 0.4, prow.y(p_height))))
+            wells_out.append(db.DBox(x + 0.1, prow.y(p_height + 0.7), x + width - 0.5, prow.y(p_height - max(finger, 0.78) - 0.4)))
+            x += 1.6
+        found, _ = draw_device(top, row, x, model, nets, params)
         terminals += [(row, net, tx, ty) for net, tx, ty in found]
-        cursor[kind] = x + width
     length = max(cursor.values())
 
     # straps from terminals to tracks
-    slots = []
     for row, net, x, local in terminals:
         y = land(net, x)
-        if row is nrow:
+        if row.sign > 0:
             via(top, x, row.y(local), 1, 2)
             wire(top, 2, x, row.y(local), x, y)
             via(top, x, y, 2, 3)
@@ -358,8 +374,6 @@ def draw_mdac(layout):
             via(top, x, row.y(local), 1, 4)
             wire(top, 4, x, row.y(local), x, y)
             via(top, x, y, 3, 4)
-            slots.append((x, y))
-    slots += [(x, y) for net, x, y in lanes if net != "vss"]
 
     # rails with their substrate and well taps
     start, end = -1.0, length + 1.0
@@ -369,12 +383,19 @@ def draw_mdac(layout):
     tap = pcell(layout, "ntap1", w=f"{end - start:.2f}u", l="1u")
     top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(start, prow.y(-0.6) )))
     prow.rect(top, "Metal1", start, -1.55, end, -0.65)
-    rect(top, "NWell", start - 0.6, prow.y(p_height + 0.9), end + 0.6, prow.y(-2.0))
+
+    # The widest pMOS reach 24 um from the rail, so the well gets a second tap on the track side for latch-up.
+    tap = pcell(layout, "ntap1", w=f"{end - start:.2f}u", l="1u")
+    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(start, prow.y(p_height + 2.3))))
+    well = db.Region(db.DBox(start - 0.6, prow.y(p_height + 2.7), end + 0.6, prow.y(-2.0)).to_itype(layout.dbu))
+    for hole in wells_out:
+        well -= db.Region(hole.to_itype(layout.dbu))
+    top.shapes(layout.layer(*LAYERS["NWell"])).insert(well)
     label(top, 1, start + 0.5, nrow.y(-1.15), "vss")
     label(top, 1, start + 0.5, prow.y(-1.1), "vdd")
 
     # vss ties from the lower rail to every shield track
-    shield_tracks = [track_y[index] for index, net in enumerate(SHIELDED) if net == "vss"]
+    shield_tracks = [track_y[shield_low + index] for index, net in enumerate(SHIELDED) if net == "vss"]
     for x in ties:
         via(top, x, nrow.y(-1.15), 1, 2)
         wire(top, 2, x, nrow.y(-1.15), x, shield_tracks[-1])
@@ -386,25 +407,25 @@ def draw_mdac(layout):
     left, right = min(start, az_left), max(end, az_right + AZ_UNIT)
     for index, net in enumerate(TRACKS):
         xs = spans[index]
-        low, high = (left, right) if net == "vss" else (min(xs), max(xs))
+        low, high = (left, right) if net == "vss" else (min(xs), max(max(xs), min(xs) + 1.0))
         wire(top, 3, low, track_y[index], high, track_y[index], 0.26)
         if net in ports:
             label(top, 3, low, track_y[index], net)
 
-    # vss plate over the shielded tracks, slotted where straps and lanes come down to them
-    plate = db.Region(db.Box(db.DBox(left, track_y[0] - 0.13, right, track_y[len(SHIELDED) - 1] + 0.13).to_itype(layout.dbu)))
-    for x, y in slots:
-        if y <= track_y[len(SHIELDED) - 1] + 0.01:
-            plate -= db.Region(db.DBox(x - 0.46, y - 0.5, x + 0.46, track_y[len(SHIELDED) - 1] + 1.0).to_itype(layout.dbu))
-    plate = plate.sized(-105).sized(105)
-    top.shapes(layout.layer(*LAYERS["Metal4"])).insert(plate)
+    # vss plate over the shielded tracks, tied down to them where Metal4 leaves room
+    summing = [x for index in range(shield_low, len(TRACKS)) if TRACKS[index] != "vss" for x in spans[index]]
+    low, high = min(summing) - 2.0, max(summing) + 2.0
+    rect(top, "Metal5", low, track_y[shield_low] - 0.4, high, track_y[-1] + 0.4)
+    metal4 = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Metal4"]))).merged()
     for y in shield_tracks:
-        x = left + 1.0
-        while x < right - 1.0:
-            cut = db.Region(db.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2).to_itype(layout.dbu))
-            if (cut - plate).is_empty():
-                rect(top, "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-            x += 2.0
+        x = low + 1.0
+        while x < high - 1.0:
+            keep_out = db.Region(db.DBox(x - 0.5, y - 0.5, x + 0.5, y + 0.5).to_itype(layout.dbu))
+            if (keep_out & metal4).is_empty():
+                via(top, x, y, 3, 5)
+                x += 3.0
+            else:
+                x += 0.25
     return top
 
 
