@@ -1,11 +1,12 @@
 # Igula build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 CONFIG := signoff/igula.toml
 CORNER ?= tt
 
-.PHONY: all rtl test pytest signoff channel sim crossings clean
+.PHONY: all rtl layout test pytest signoff channel sim crossings clean
 
 all: rtl
 
@@ -29,6 +30,12 @@ build/rtl/%_sequence.vvp: benches/sequencer.sv Makefile
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 $(SEQUENCE_$*) -o $@ $<
 
+# drawn blocks, from the kit's PCells (KLayout's Python)
+layout: build/layout/mdac.gds
+
+build/layout/mdac.gds: layout/draw.py ip/mdac.sp
+	$(PYTHON_EXE) layout/draw.py
+
 pytest:
 	$(PYTHON) -m pytest -q scripts/tests
 
@@ -36,7 +43,7 @@ pytest:
 test: rtl pytest signoff
 
 # every configuration in signoff/, whole
-signoff: rtl
+signoff: rtl layout
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

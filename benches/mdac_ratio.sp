@@ -6,7 +6,8 @@ Igula C2/C1 of the drawn capacitor array, from charge sharing on the floating P 
 * The summing node moves by C1/Ctot and (C1 + C2)/Ctot of the plate step, so their ratio less one is C2/C1
 * with every coupling of the drawn plates and wires in it. The tie stays open, so the P side floats alone.
 * The floating node drifts from the switches' leakage, and the mean of the step up and the step down
-* cancels it. At ss_cold C2P's plate settles later than C1P's, so each plate's own step is used.
+* cancels it. At ss_cold C2P's hold switch at VCM and the t1x switch take some 20 ns to settle, so each
+* level is held for 60 ns, and both plates' steps in both copies give C1/Ctot and C2/Ctot.
 
 .include ../ip/bias.sp
 .include ../ip/ota.sp
@@ -27,7 +28,7 @@ vvrn vrn_s 0 0.4
 vvcm vcm_s 0 0.6
 vvra vra_s 0 0.4
 vvcal vcal_s 0 0.9
-vvo vo_s 0 pwl(0 0.75 60n 0.75 60.2n 0.85 80n 0.85 80.2n 0.75)
+vvo vo_s 0 pwl(0 0.75 80n 0.75 80.2n 0.85 140n 0.85 140.2n 0.75)
 
 .subckt copy eg_s rst_s smp_s high_s low_s vo_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vddhv
 xr_rst rst_s rst 0 rsil w=0.5u l=14.3u b=0
@@ -59,35 +60,40 @@ xone low_s rst_s smp_s high_s low_s vo_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vddh
 xtwo high_s rst_s smp_s high_s low_s vo_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vddhv copy
 
 .option rshunt=1e12
-.save v(xone.xdut.xp) v(xone.xdut.b1p) v(xtwo.xdut.xp) v(xtwo.xdut.b1p) v(xtwo.xdut.b2p)
+.save v(xone.xdut.xp) v(xone.xdut.b1p) v(xone.xdut.b2p) v(xtwo.xdut.xp) v(xtwo.xdut.b1p) v(xtwo.xdut.b2p)
 
 .control
 set num_threads=1
-tran 0.05n 100n
-meas tran xa_one find v(xone.xdut.xp) at=58n
-meas tran xb_one find v(xone.xdut.xp) at=78n
-meas tran xc_one find v(xone.xdut.xp) at=98n
+tran 0.05n 200n
+meas tran xa_one find v(xone.xdut.xp) at=78n
+meas tran xb_one find v(xone.xdut.xp) at=138n
+meas tran xc_one find v(xone.xdut.xp) at=198n
 let step_x_one = xb_one - (xa_one + xc_one) / 2
-meas tran b1pa_one find v(xone.xdut.b1p) at=58n
-meas tran b1pb_one find v(xone.xdut.b1p) at=78n
-meas tran b1pc_one find v(xone.xdut.b1p) at=98n
+meas tran b1pa_one find v(xone.xdut.b1p) at=78n
+meas tran b1pb_one find v(xone.xdut.b1p) at=138n
+meas tran b1pc_one find v(xone.xdut.b1p) at=198n
 let step_b1p_one = b1pb_one - (b1pa_one + b1pc_one) / 2
-meas tran xa_two find v(xtwo.xdut.xp) at=58n
-meas tran xb_two find v(xtwo.xdut.xp) at=78n
-meas tran xc_two find v(xtwo.xdut.xp) at=98n
+meas tran b2pa_one find v(xone.xdut.b2p) at=78n
+meas tran b2pb_one find v(xone.xdut.b2p) at=138n
+meas tran b2pc_one find v(xone.xdut.b2p) at=198n
+let step_b2p_one = b2pb_one - (b2pa_one + b2pc_one) / 2
+meas tran xa_two find v(xtwo.xdut.xp) at=78n
+meas tran xb_two find v(xtwo.xdut.xp) at=138n
+meas tran xc_two find v(xtwo.xdut.xp) at=198n
 let step_x_two = xb_two - (xa_two + xc_two) / 2
-meas tran b1pa_two find v(xtwo.xdut.b1p) at=58n
-meas tran b1pb_two find v(xtwo.xdut.b1p) at=78n
-meas tran b1pc_two find v(xtwo.xdut.b1p) at=98n
+meas tran b1pa_two find v(xtwo.xdut.b1p) at=78n
+meas tran b1pb_two find v(xtwo.xdut.b1p) at=138n
+meas tran b1pc_two find v(xtwo.xdut.b1p) at=198n
 let step_b1p_two = b1pb_two - (b1pa_two + b1pc_two) / 2
-meas tran b2pa_two find v(xtwo.xdut.b2p) at=58n
-meas tran b2pb_two find v(xtwo.xdut.b2p) at=78n
-meas tran b2pc_two find v(xtwo.xdut.b2p) at=98n
+meas tran b2pa_two find v(xtwo.xdut.b2p) at=78n
+meas tran b2pb_two find v(xtwo.xdut.b2p) at=138n
+meas tran b2pc_two find v(xtwo.xdut.b2p) at=198n
 let step_b2p_two = b2pb_two - (b2pa_two + b2pc_two) / 2
 
-* C1/Ctot from the first copy, then C2/Ctot from the second with each plate's own step
-let share_one = step_x_one / step_b1p_one
-let share_two = (step_x_two - share_one * step_b1p_two) / step_b2p_two
+* the summing node's step is C1/Ctot of C1P's plate step plus C2/Ctot of C2P's, in both copies
+let det = step_b1p_one * step_b2p_two - step_b1p_two * step_b2p_one
+let share_one = (step_x_one * step_b2p_two - step_x_two * step_b2p_one) / det
+let share_two = (step_b1p_one * step_x_two - step_b1p_two * step_x_one) / det
 let c2_c1 = share_two / share_one
 print c2_c1 share_one
 .endc
