@@ -34,11 +34,11 @@ def rect(cell, layer, x1, y1, x2, y2):
     cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def via(cell, x, y, bottom, top, pad=0.29):
+def via(cell, x, y, bottom, top, pad=0.29, track=0):
     """Stacked cuts from metal level bottom to top (1 is Metal1), with a pad on every level."""
     for level in range(bottom, top + 1):
-        # inner pads are stretched to the metal's least area
-        height = pad if level in (bottom, top) else 0.52
+        # inner pads are stretched to the metal's least area, and a track's pad keeps to its width
+        height = 0.26 if level == track else pad if level in (bottom, top) else 0.52
         rect(cell, METALS[level - 1], x - pad / 2, y - height / 2, x + pad / 2, y + height / 2)
         if level < top:
             rect(cell, CUTS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -89,19 +89,51 @@ def micron(value):
 
 # mdac
 
+# Tracks of the field from the bottom up, each line one track shared by nets that never overlap on it.
 # Summing nodes sit on the highest tracks, next to the lanes from the plates, each between two vss tracks
 # and under a vss Metal5 plate.
 SHIELDED = ["vss", "t1p", "vss", "xp", "vss", "ota_inn", "vss", "ota_inp", "vss", "xn", "vss", "t1n", "vss"]
 TRACKS = """
-    b1p b2p azp b1n b2n azn outp outn vo vrefa vcal vrp vrn vcm
-    rst rst_b smp az az_b az_outer az_in az_in_b xg_azi_0 ser ser_b tie tie_b phs phs_b t1x t1x_b phx phx_b
-    sel_vcal sel_vcal_b eg_int eg_int_b smp_vo_b xg_svo_0 smp_vo smp_cal_b xg_scal_0 smp_eg_b xg_seg_0 smp_eg
-    c2hold_b xg_c2h_0 rst_low_b xg_rlo_0 rst_low rst_high_b xg_rhi_0 rst_high c2vcm xg_c2v_0 c2vcm_b
-    q_hi d_hi_m d_hi_mb d_hi q_lo d_lo_m d_lo_mb d_lo
-    force_en force_en_m force_en_mb force_en_h force_d force_d_m force_d_mb force_d_h
-    force_en_b pa1 pa1_b d_lo_b dec_n1 xd_n1_0 dec_n2 xd_n2_0 up xd_up_0 xd_up_1 dn xd_dn_0 xd_dn_1
-    mid xd_mid_0 pha g_up_b xd_gup_0 g_up g_dn_b xd_gdn_0 g_dn g_mid_b xd_gmid_0 g_mid
-""".split() + SHIELDED
+    smp xg_rlo_0 xg_c2v_0 d_hi_m q_lo d_lo dec_n2 xd_dn_0 xd_mid_0 pha
+    b1p tie xg_azi_0 sel_vcal_b xg_scal_0 c2hold_b q_hi d_hi xd_up_0 dn xd_gmid_0
+    rst_b az phx_b pa1_b xd_dn_1 xd_gup_0 xd_gdn_0
+    rst d_hi_mb d_lo_m force_en force_en_h
+    vo ser phx pa1 mid
+    smp_vo_b xg_seg_0 xg_c2h_0 xg_rhi_0 d_lo_mb force_en_m force_d force_d_h up
+    smp_vo force_en_mb force_d_m force_en_b xd_up_1
+    vcal phs_b sel_vcal force_d_mb d_lo_b
+    smp_cal_b xd_n1_0
+    phs eg_int xd_n2_0
+    vrn xg_svo_0
+    outp b1n eg_int_b dec_n1
+    vcm g_up
+    outn
+    vrp
+    g_dn
+    g_up_b
+    g_mid
+    g_mid_b
+    b2p vrefa
+    c2vcm
+    c2vcm_b
+    rst_high
+    rst_high_b
+    smp_eg
+    smp_eg_b
+    ser_b
+    azp g_dn_b
+    az_outer
+    az_b
+    az_in
+    az_in_b
+    t1x
+    t1x_b
+    azn
+    b2n
+    rst_low
+    tie_b
+    rst_low_b
+""".strip().splitlines() + SHIELDED
 
 # Left to right; the script puts the nMOS in the lower row and the pMOS in the upper one.
 PLACEMENT = """
@@ -140,11 +172,12 @@ SUMMING = re.compile(r"xs_(t1p|t1n|serp|sern|xs|tie|az_in)")
 
 PITCH = 0.51        # contact columns of a device, and so of its straps
 TRACK_PITCH = 0.5
+SHIELD_PITCH = 1.0
 UNIT = 12.9         # C1 and C2 units
 AZ_UNIT = 33.7      # auto-zero capacitors
 GAP = 5.0           # between MIM units
 ARRAY_PITCH = UNIT + GAP
-LANE_PITCH = 0.6
+LANE_PITCH = 1.2
 
 
 class Row:
@@ -195,10 +228,11 @@ def draw_mdac(layout):
     devices = read_devices(ROOT / "ip/mdac.sp")
     top = layout.create_cell("mdac")
     track_index = {}
-    for index, net in enumerate(TRACKS):
-        track_index.setdefault(net, []).append(index)
+    for index, line in enumerate(TRACKS):
+        for net in line.split():
+            track_index.setdefault(net, []).append(index)
     mos = {name: device for name, device in devices.items() if device[0].startswith("sg13_lv")}
-    missing = sorted(set(mos) - set(PLACEMENT)) + sorted(set(net for _, nets, _ in mos.values() for net in nets[:3]) - set(TRACKS) - {"vdd"})
+    missing = sorted(set(mos) - set(PLACEMENT)) + sorted(set(net for _, nets, _ in mos.values() for net in nets[:3]) - set(track_index) - {"vdd"})
     if missing:
         raise SystemExit(f"not placed or without a track: {' '.join(missing)}")
 
@@ -207,17 +241,16 @@ def draw_mdac(layout):
     p_height = max(micron(params["w"]) / int(params.get("ng", 1)) for model, _, params in mos.values() if "pmos" in model)
     nrow = Row(2.0, 1, "vss")
     field = nrow.y(n_height) + 1.6
-    track_y = [field + TRACK_PITCH * index for index in range(len(TRACKS))]
+    shield_low = len(TRACKS) - len(SHIELDED)
+    track_y = [field + TRACK_PITCH * min(index, shield_low) + SHIELD_PITCH * max(index - shield_low, 0) for index in range(len(TRACKS))]
     prow = Row(track_y[-1] + 3.5 + p_height, -1, "vdd")
     array_y = prow.y(-2.0) + 8.0
 
-    shield_low = len(TRACKS) - len(SHIELDED)
-    spans = {index: [] for index in range(len(TRACKS))}
+    spans = {}
 
     def land(net, x):
-        index = track_index[net][-1]
-        spans[index].append(x)
-        return track_y[index]
+        spans.setdefault(net, []).append(x)
+        return track_y[track_index[net][-1]]
 
     # capacitor columns: auto-zero halves outside, the unit array between them
     az_left = 0.0
@@ -274,7 +307,7 @@ def draw_mdac(layout):
                 via(top, point[0], upper, 4, 5)
             lower = land(net, x) if net != "vss" else track_y[shield_low]
             wire(top, 4, x, upper, x, lower, 0.3)
-            via(top, x, lower, 3, 4)
+            via(top, x, lower, 3, 4, track=3)
             lanes.append((net, x, lower))
         low, high = sorted([start, start + step * (len(order) - 1)])
         windows.append((low - 1.0, high + 1.0))
@@ -346,7 +379,8 @@ def draw_mdac(layout):
         side = "upper" if summing or "pmos" in model else "lower"
         island = summing and "nmos" in model
         width = PITCH * (fingers + 2) + (2.1 if island else 0.0)
-        x = cursor[side]
+        # the rows keep abreast, so a gate's nMOS and pMOS share their tracks' span
+        x = max(cursor[side], cursor["lower" if side == "upper" else "upper"] - 2.0)
         while side == "upper" and any(x < high and x + width > low for low, high in windows):
             x += PITCH
         cursor[side] = x + width
@@ -369,11 +403,11 @@ def draw_mdac(layout):
         if row.sign > 0:
             via(top, x, row.y(local), 1, 2)
             wire(top, 2, x, row.y(local), x, y)
-            via(top, x, y, 2, 3)
+            via(top, x, y, 2, 3, track=3)
         else:
             via(top, x, row.y(local), 1, 4)
             wire(top, 4, x, row.y(local), x, y)
-            via(top, x, y, 3, 4)
+            via(top, x, y, 3, 4, track=3)
 
     # rails with their substrate and well taps
     start, end = -1.0, length + 1.0
@@ -400,20 +434,24 @@ def draw_mdac(layout):
         via(top, x, nrow.y(-1.15), 1, 2)
         wire(top, 2, x, nrow.y(-1.15), x, shield_tracks[-1])
         for y in shield_tracks:
-            via(top, x, y, 2, 3)
+            via(top, x, y, 2, 3, track=3)
 
     # tracks and port labels
     ports = "vo vrefa vcal vrp vrn vcm outp outn ota_inp ota_inn rst smp az ser tie phx phs t1x pha pa1 eg_int force_en force_d sel_vcal q_hi q_lo d_hi d_lo".split()
     left, right = min(start, az_left), max(end, az_right + AZ_UNIT)
-    for index, net in enumerate(TRACKS):
-        xs = spans[index]
-        low, high = (left, right) if net == "vss" else (min(xs), max(max(xs), min(xs) + 1.0))
-        wire(top, 3, low, track_y[index], high, track_y[index], 0.26)
-        if net in ports:
-            label(top, 3, low, track_y[index], net)
+    for index, line in enumerate(TRACKS):
+        pieces = []
+        for net in line.split():
+            low, high = (left, right) if net == "vss" else (min(spans[net]), max(max(spans[net]), min(spans[net]) + 1.0))
+            if any(low < other_high + 1.0 and high > other_low - 1.0 for other_low, other_high in pieces):
+                raise SystemExit(f"{net} overlaps another net on track {index}")
+            pieces.append((low, high))
+            wire(top, 3, low, track_y[index], high, track_y[index], 0.26)
+            if net in ports:
+                label(top, 3, low, track_y[index], net)
 
     # vss plate over the shielded tracks, tied down to them where Metal4 leaves room
-    summing = [x for index in range(shield_low, len(TRACKS)) if TRACKS[index] != "vss" for x in spans[index]]
+    summing = [x for net in set(SHIELDED) - {"vss"} for x in spans[net]]
     low, high = min(summing) - 2.0, max(summing) + 2.0
     rect(top, "Metal5", low, track_y[shield_low] - 0.4, high, track_y[-1] + 0.4)
     metal4 = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Metal4"]))).merged()
@@ -422,7 +460,7 @@ def draw_mdac(layout):
         while x < high - 1.0:
             keep_out = db.Region(db.DBox(x - 0.5, y - 0.5, x + 0.5, y + 0.5).to_itype(layout.dbu))
             if (keep_out & metal4).is_empty():
-                via(top, x, y, 3, 5)
+                via(top, x, y, 3, 5, track=3)
                 x += 3.0
             else:
                 x += 0.25
