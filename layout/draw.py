@@ -135,9 +135,10 @@ TRACKS = """
     rst_low_b
 """.strip().splitlines() + SHIELDED
 
-# Left to right; the script puts the nMOS in the lower row and the pMOS in the upper one.
+# Left to right; nMOS go in the lower row and pMOS in the upper one, vss_strap is a strap from the lower
+# rail up to the shield tracks.
 PLACEMENT = """
-    tie
+    vss_strap
     xs_b1p_rstn xs_b1p_rstp xs_b1p_von xs_b1p_vop xs_b1p_cal xs_b1p_outn xs_b1p_outp xs_b1p_vrp xs_b1p_vrn
     xs_b1p_vcmn xs_b1p_vcmp xs_b2p_vcmn xs_b2p_vcmp xs_b2p_rstn xs_b2p_rstp xs_b2p_von xs_b2p_vop
     xs_b2p_outn xs_b2p_outp
@@ -163,7 +164,7 @@ PLACEMENT = """
     xd_upp0 xd_upp1 xd_upp2 xd_upn0 xd_upn1 xd_upn2 xd_dnn0 xd_dnn1 xd_dnn2 xd_dnp0 xd_dnp1 xd_dnp2
     xd_midn0 xd_midn1 xd_midp0 xd_midp1 xd_gupp0 xd_gupp1 xd_gupn0 xd_gupn1 xd_gupp xd_gupn
     xd_gdnp0 xd_gdnp1 xd_gdnn0 xd_gdnn1 xd_gdnp xd_gdnn xd_gmidp0 xd_gmidp1 xd_gmidn0 xd_gmidn1 xd_gmidp xd_gmidn
-    tie
+    vss_strap
 """.split()
 
 # Switches on the summing nodes, nMOS too, go in the upper row, drawn at its track side to keep the
@@ -258,7 +259,6 @@ def draw_mdac(layout):
     az_right = array_x + 4 * ARRAY_PITCH - GAP + 10.0
     az_y = [array_y - 2.9, array_y - 2.9 + AZ_UNIT + GAP]
     windows = []
-    lanes = []
 
     def mim(x, y, size):
         top.insert(db.DCellInstArray(pcell(layout, "cmim", w=f"{size}u", l=f"{size}u").cell_index(), db.DTrans(x, y)))
@@ -308,10 +308,8 @@ def draw_mdac(layout):
             lower = land(net, x) if net != "vss" else track_y[shield_low]
             wire(top, 4, x, upper, x, lower, 0.3)
             via(top, x, lower, 3, 4, track=3)
-            lanes.append((net, x, lower))
         low, high = sorted([start, start + step * (len(order) - 1)])
         windows.append((low - 1.0, high + 1.0))
-        return start, step
 
     # auto-zero capacitors, each side split across both columns
     az_units = [(az_left, az_y[1], "azp", "ota_inn"), (az_left, az_y[0], "azn", "ota_inp"),
@@ -365,11 +363,11 @@ def draw_mdac(layout):
     # devices, packed left to right around the lane windows of the upper row
     cursor = {"lower": 0.0, "upper": 0.0}
     terminals = []
-    ties = []
+    straps = []
     wells_out = []
     for name in PLACEMENT:
-        if name == "tie":
-            ties.append(cursor["lower"] + PITCH)
+        if name == "vss_strap":
+            straps.append(cursor["lower"] + PITCH)
             cursor["lower"] += 2 * PITCH
             continue
         model, nets, params = mos[name]
@@ -415,7 +413,7 @@ def draw_mdac(layout):
     top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(start, nrow.y(-1.6))))
     nrow.rect(top, "Metal1", start, -1.55, end, -0.75)
     tap = pcell(layout, "ntap1", w=f"{end - start:.2f}u", l="1u")
-    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(start, prow.y(-0.6) )))
+    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(start, prow.y(-0.6))))
     prow.rect(top, "Metal1", start, -1.55, end, -0.65)
 
     # The widest pMOS reach 24 um from the rail, so the well gets a second tap on the track side for latch-up.
@@ -428,9 +426,9 @@ def draw_mdac(layout):
     label(top, 1, start + 0.5, nrow.y(-1.15), "vss")
     label(top, 1, start + 0.5, prow.y(-1.1), "vdd")
 
-    # vss ties from the lower rail to every shield track
+    # vss straps from the lower rail to every shield track
     shield_tracks = [track_y[shield_low + index] for index, net in enumerate(SHIELDED) if net == "vss"]
-    for x in ties:
+    for x in straps:
         via(top, x, nrow.y(-1.15), 1, 2)
         wire(top, 2, x, nrow.y(-1.15), x, shield_tracks[-1])
         for y in shield_tracks:
