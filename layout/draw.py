@@ -91,8 +91,10 @@ def micron(value):
 
 # Tracks of the field from the bottom up, each line one track shared by nets that never overlap on it.
 # Summing nodes sit on the highest tracks, next to the lanes from the plates, each between two vss tracks
-# and under a vss Metal5 plate.
-SHIELDED = ["vss", "t1p", "vss", "xp", "vss", "ota_inn", "vss", "ota_inp", "vss", "xn", "vss", "t1n", "vss"]
+# and under a vss Metal5 plate. The auto-zero plates azp and azn join the summing nodes in every amplifying
+# clock, so a control track beside them would kick the residue at each edge.
+SHIELDED = ["vss", "t1p", "vss", "xp", "vss", "azp", "vss", "ota_inn", "vss", "ota_inp", "vss", "azn", "vss",
+            "xn", "vss", "t1n", "vss"]
 TRACKS = """
     smp xg_rlo_0 xg_c2v_0 d_hi_m q_lo d_lo dec_n2 xd_dn_0 xd_mid_0 pha
     b1p tie xg_azi_0 sel_vcal_b xg_scal_0 c2hold_b q_hi d_hi xd_up_0 dn xd_gmid_0
@@ -121,14 +123,13 @@ TRACKS = """
     smp_eg
     smp_eg_b
     ser_b
-    azp g_dn_b
+    g_dn_b
     az_outer
     az_b
     az_in
     az_in_b
     t1x
     t1x_b
-    azn
     b2n
     rst_low
     tie_b
@@ -169,7 +170,7 @@ PLACEMENT = """
 
 # Switches on the summing nodes, nMOS too, go in the upper row, drawn at its track side to keep the
 # summing nets short.
-SUMMING = re.compile(r"xs_(t1p|t1n|serp|sern|xs|tie|az_in)")
+SUMMING = re.compile(r"xs_(t1p|t1n|serp|sern|xs|tie|az_in|azp|azn)")
 
 PITCH = 0.51        # contact columns of a device, and so of its straps
 TRACK_PITCH = 0.5
@@ -448,10 +449,12 @@ def draw_mdac(layout):
             if net in ports:
                 label(top, 3, low, track_y[index], net)
 
-    # vss plate over the shielded tracks, tied down to them where Metal4 leaves room
+    # vss plate over the shielded tracks and the lanes, tied down to the tracks where Metal4 leaves room
     summing = [x for net in set(SHIELDED) - {"vss"} for x in spans[net]]
     low, high = min(summing) - 2.0, max(summing) + 2.0
     rect(top, "Metal5", low, track_y[shield_low] - 0.4, high, track_y[-1] + 0.4)
+    for window_low, window_high in windows:
+        rect(top, "Metal5", window_low + 0.4, track_y[-1], window_high - 0.4, array_y - 4.0)
     metal4 = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Metal4"]))).merged()
     for y in shield_tracks:
         x = low + 1.0
