@@ -90,7 +90,8 @@ def micron(value):
 # mdac
 
 # Tracks of the field from the bottom up, each line one track shared by nets that never overlap on it.
-# A signal and its complement never share a boundary, so their edges never load each other twice.
+# A signal and its complement never share a boundary, so their edges never load each other twice, and the
+# plates' tracks have vss tracks beside them where a control track would otherwise kick them.
 # Summing nodes sit on the highest tracks, next to the lanes from the plates, each between two vss tracks
 # and under a vss Metal5 plate. The auto-zero plates azp and azn join the summing nodes in every amplifying
 # clock, so a control track beside them would kick the residue at each edge.
@@ -99,7 +100,9 @@ SHIELDED = ["vss", "t1p", "vss", "xp", "vss", "azp", "vss", "ota_inn", "vss", "o
 TRACKS = """
     smp xg_rlo_0 xg_c2v_0 d_hi_m q_lo d_lo dec_n2 xd_dn_0 xd_mid_0 pha
     vcal phs_b sel_vcal force_d_mb d_lo_b
+    vss
     b1p tie xg_azi_0 sel_vcal_b xg_scal_0 c2hold_b q_hi d_hi xd_up_0 dn xd_gmid_0
+    vss
     smp_cal_b xd_n1_0
     rst_b az phx_b pa1_b xd_dn_1 xd_gup_0 xd_gdn_0
     vo ser phx pa1 mid
@@ -114,8 +117,11 @@ TRACKS = """
     g_dn
     vrp
     outn
+    vss
     g_up_b
+    vss
     b2p vrefa
+    vss
     c2vcm
     g_mid
     rst_high
@@ -132,7 +138,9 @@ TRACKS = """
     t1x_b
     az_in_b
     rst_low
+    vss
     b2n
+    vss
     tie_b
     rst_low_b
 """.strip().splitlines() + SHIELDED
@@ -429,7 +437,7 @@ def draw_mdac(layout):
     label(top, 1, start + 0.5, prow.y(-1.1), "vdd")
 
     # vss straps from the lower rail to every shield track
-    shield_tracks = [track_y[shield_low + index] for index, net in enumerate(SHIELDED) if net == "vss"]
+    shield_tracks = [track_y[index] for index, line in enumerate(TRACKS) if line.split() == ["vss"]]
     for x in straps:
         via(top, x, nrow.y(-1.15), 1, 2)
         wire(top, 2, x, nrow.y(-1.15), x, shield_tracks[-1])
@@ -457,7 +465,7 @@ def draw_mdac(layout):
     for window_low, window_high in windows:
         rect(top, "Metal5", window_low + 0.4, track_y[-1], window_high - 0.4, array_y - 4.0)
     metal4 = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Metal4"]))).merged()
-    for y in shield_tracks:
+    for y in shield_tracks[-len([net for net in SHIELDED if net == "vss"]):]:
         x = low + 1.0
         while x < high - 1.0:
             keep_out = db.Region(db.DBox(x - 0.5, y - 0.5, x + 0.5, y + 0.5).to_itype(layout.dbu))
