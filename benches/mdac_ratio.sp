@@ -3,11 +3,11 @@ Igula C2/C1 of the drawn capacitor array, from charge sharing on the floating P 
 * Two converters sample V_O with their P top plates floating after the reset, one at gain one (C1P alone
 * follows V_O, C2P rests on VCM) and one at gain two (C1P and C2P follow it). V_O steps from 0.75 to 0.85 V
 * and back, symmetric about the plates' reset level VRP, so the junctions' first-order nonlinearity cancels.
-* The summing node moves by C1/Ctot and (C1 + C2)/Ctot of the plate step, so their ratio less one is C2/C1
-* with every coupling of the drawn plates and wires in it. The tie stays open, so the P side floats alone.
-* The floating node drifts from the switches' leakage, and the mean of the step up and the step down
-* cancels it. At ss_cold C2P's hold switch at VCM and the t1x switch take some 20 ns to settle, so each
-* level is held for 60 ns, and both plates' steps in both copies give C1/Ctot and C2/Ctot.
+* The summing node moves by C1/Ctot of C1P's plate step plus C2/Ctot of C2P's, so the two copies give both
+* shares and their ratio is C2/C1 with every coupling of the drawn plates and wires in it. The tie stays
+* open, so the P side floats alone. The floating node drifts from the switches' leakage, and the mean of the
+* step up and the step down cancels it. At ss_cold C2P's hold switch at VCM and the t1x switch take some
+* 20 ns to settle, so each level is held for 60 ns, and each plate's own step is measured in both copies.
 
 .include ../ip/bias.sp
 .include ../ip/ota.sp
