@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIG := signoff/igula.toml
 CORNER ?= tt
 
-.PHONY: all rtl layout test pytest signoff channel sim crossings clean
+.PHONY: all rtl layout layout-png test pytest signoff channel sim crossings clean
 
 all: rtl
 
@@ -31,10 +31,15 @@ build/rtl/%_sequence.vvp: benches/sequencer.sv Makefile
 	$(IVERILOG) -g2012 $(SEQUENCE_$*) -o $@ $<
 
 # drawn blocks, from the kit's PCells; needs KLayout's Python module
-layout: build/layout/ota.gds
+LAYOUT_SOURCES := layout/draw.py layout/ota.py layout/mdac.py ip/mdac.sp
+layout: build/layout/ota.gds build/layout/mdac.gds
 
-build/layout/ota.gds: layout/draw.py
+build/layout/ota.gds build/layout/mdac.gds &: $(LAYOUT_SOURCES)
 	$(PYTHON_EXE) layout/draw.py --out build/layout
+
+# the layout pictures of the README, committed
+layout-png: $(LAYOUT_SOURCES)
+	$(PYTHON_EXE) layout/draw.py --out build/layout --png doc
 
 pytest:
 	$(PYTHON) -m pytest -q scripts/tests
