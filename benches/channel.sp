@@ -2,7 +2,9 @@ Igula channel: power-up, calibration, four pixel levels at gain one, then an ove
 
 * Photocurrents of the pixels, one a frame, for dSIG near 0.2, 0.8, 0.02 and 0.45 V, then one far beyond full
 * scale (V_O on the CDS clamp) and a dark one. The near-dark pixel follows the full-swing one on purpose, so that
-* any memory of the previous residue shows, and the dark one shows the recovery from overload.
+* any memory of the previous residue shows, and the dark one shows the recovery from overload. The bench pixel
+* transfers incompletely from a saturated photodiode, so the dark pixel's photodiode is emptied (TX with RST)
+* before its frame, as at the start of the run.
 .param light0=3.7n light1=14.1n light2=0.37n light3=8.3n light4=30n
 
 .param ramp=1u
@@ -36,7 +38,8 @@ vrst_pixel rst_s 0 pwl(0u 0 1u {vddhv} 10.0750u {vddhv} 10.0752u 0 10.1750u 0 10
 vtx_pixel tx_s 0 pwl(0u 0 10.0750u 0 10.0752u {vddhv} 10.1750u {vddhv} 10.1752u 0 11.0500u 0 11.0502u {vddhv}
 + 11.1500u {vddhv} 11.1502u 0 12.0500u 0 12.0502u {vddhv} 12.1500u {vddhv} 12.1502u 0 13.0500u 0 13.0502u {vddhv}
 + 13.1500u {vddhv} 13.1502u 0 14.0500u 0 14.0502u {vddhv} 14.1500u {vddhv} 14.1502u 0 15.0500u 0 15.0502u {vddhv}
-+ 15.1500u {vddhv} 15.1502u 0 16.0500u 0 16.0502u {vddhv} 16.1500u {vddhv} 16.1502u 0)
++ 15.1500u {vddhv} 15.1502u 0 15.7000u 0 15.7002u {vddhv} 15.8000u {vddhv} 15.8002u 0 16.0500u 0 16.0502u {vddhv}
++ 16.1500u {vddhv} 16.1502u 0)
 vsel_pixel sel_s 0 pwl(0 0 9.5u 0 9.5502u {vddhv})
 ilight pd 0 pwl(0u 0 10.1752u {light0} 11.0498u {light0} 11.0500u 0 11.1502u {light1} 12.0498u {light1}
 + 12.0500u 0 12.1502u {light2} 13.0498u {light2} 13.0500u 0 13.1502u {light3} 14.0498u {light3} 14.0500u 0
@@ -46,7 +49,7 @@ ilight pd 0 pwl(0u 0 10.1752u {light0} 11.0498u {light0} 11.0500u 0 11.1502u {li
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 col xcol.vo xcol.ota_inp xcol.ota_inn
 + xcol.outp xcol.outn xcol.q_hi xcol.q_lo xcol.strobe xcol.pha xcol.phx i(vdd) i(vhv)
 
-.tran 0.5n 16.75u
+.tran 0.5n 17.75u
 
 .control
 set num_threads=1

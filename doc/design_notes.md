@@ -195,6 +195,47 @@ on the schematic) with the input common mode 2.4 mV from VCM, and in 27.1 ns at 
 let a spine's via land closer than a stub's width to a via of its own net, which merged cuts and left notches.
 Stubs of the spine's own net now block the spine like any other.
 
+## Converter layout
+
+**The summing nodes carried about 250 fF on the first extraction (mdac ratio bench, tt).** C1/Ctot fell from
+0.456 to 0.312, against a 15 fF estimate. The summing tracks sat at the bottom of the track field, so the lanes from
+the plates and the pMOS straps ran the whole field height. The summing-node switches, nMOS included (in holes in
+the N-well with their own substrate taps), moved into the upper row beside the lanes, and the summing tracks moved
+to the top of the field at 1 um pitch between vss tracks under a vss Metal5 plate. t1p and xp now carry about
+130 fF together.
+
+**Every logic net spanned about 100 um (mdac, extracted).** The upper row carries the lane openings, so it ran about
+90 um ahead of the lower row. Neither row may now lead the other by more than 2 um, and nets that never overlap
+share a track (91 tracks became 40). b1p fell from 215 to 166 fF and outp from 137 to 102 fF.
+
+**A code error of 243 LSB with the extracted mdac (convert, tt).** The residue gain was near one and the digits
+stayed at 0. The azp and azn tracks lay beside control tracks (azp to ser_b 19 fF, azn to t1x_b 17 fF), so every
+edge of those signals kicked one side's auto-zero plate by about 20 fC. This was found by dropping the extracted
+couplings group by group. azp and azn joined the shielded tracks and their switches moved beside the lanes; with a
+signal kept off its complement's neighbouring track and vss tracks beside the plate tracks the error came to
+15.9 LSB.
+
+**The extracted first residue is still 4 to 7% small (settle, ss_cold, -20 C: 54.9 ns and 22.7 mV full-scale
+error; convert, tt: 15.9 LSB).** Keeping only the extracted capacitances to vss and vdd gives r1 = -187.6 mV at tt
+against -189.2 mV on the schematic and -182 mV with everything extracted, and keeping the couplings that touch
+analog nets while dropping those among control nets makes it worse (-177.8 mV). So the loss comes from coupling
+between control nets and the plates, and the P side carries more than the N side (t1p and xp 130 fF against 80 fF
+for t1n and xn). The channel keeps the mdac schematic until the switches are placed mirrored about the array's
+axis and the plate and output tracks are kept further from the control nets.
+
+**C2/C1 read 1.0099 on the schematic (mdac ratio bench, tt).** The floating summing node drifted about 5.5 uV/ns
+from leakage. The bench steps V_O up and back down and takes the mean.
+
+**C2/C1 read 0.974 at ss_cold (mdac ratio bench).** C2P's hold switch at VCM and the t1x switch need about 20 ns to
+settle at mid-rail, 1.14 V and -20 C. The bench holds each level 60 ns and solves with both plates' measured steps
+in both copies.
+
+**DRC on the mdac.** LU.a: the 24 um pMOS reached 24.6 um from the rail's well tap, so a second N-well tap row
+runs on the track side. NW.f and NBL.e came from the nMOS placed inside the pMOS row: the well hole keeps 0.4 um
+from the island tap and the track-side N-well tap 1.3 um from the devices. M1.d: via pads on 0.3 um strips were
+under the least area and are stretched. M3.b: 0.29 um via pads on 0.26 um tracks made notches at 0.47 um pitch, so
+pads on tracks are drawn at track width.
+
 ## Converter timing
 
 **The first channel run rejected its calibration (channel, tt).** With d1 forced to 0 the tail read
