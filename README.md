@@ -66,11 +66,11 @@ and every row of the model, the controller's flow and the drawn blocks. signoff/
 
 ## Simulation time
 
-One simulated microsecond of the whole column (about 600 transistors and the co-simulated controller) takes
-80 to 100 s of one core with ngspice 45 at reltol = 1e-3 while the other cores are busy, so the 15.75 us channel
-bench runs for 24 to 26 minutes at each corner. Most of a whole sign-off run is the 30 fpn samples (4.56 us,
-6 to 7 minutes each) and the three channel runs. The planted fault sits on the converter bench, about 5 minutes
-a corner, instead of rerunning the channel bench.
+One simulated microsecond of the whole column (about 600 transistors, more with the extracted OTA, and the
+co-simulated controller) takes 80 to 130 s of one core with ngspice 45 at reltol = 1e-3 while the other cores are
+busy, so the 17.75 us channel bench runs for about half an hour at each corner. Most of a whole sign-off run is the
+30 fpn samples (4.56 us each) and the three channel runs. The planted circuit fault sits on the converter bench,
+about 5 minutes a corner, and the layout fault on the OTA's LVS, a few seconds.
 
 ## Using it
 
@@ -91,7 +91,8 @@ shortest bench at the crossings of the specification's ranges that the three sig
 The project needs `signoff`, the sign-off command installed on this machine, and judges itself with it. Only a
 last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
 signoff/pending with its reason. Besides `signoff` the project uses ngspice 45, Icarus Verilog, the IHP SG13G2 PDK
-under `$PDK_ROOT`, and Python 3 with numpy and pytest (.ci/run installs the Python packages).
+under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`) for the layouts, and Python 3 with numpy and pytest
+(.ci/run installs the Python packages).
 
 ## Pins
 
@@ -150,6 +151,26 @@ rejections it sets cal_fail and keeps the nominal radix. Codes are rebuilt as
 code = round(512 (1 + sum d(k) G^-k)), clipped to 0..1023. Silicon uses 1024 pairs (about 3.1 ms); the
 transistor benches use two.
 
+## Layout
+
+The residue OTA and the converter's capacitor array with its switches and logic (mdac) are drawn by
+layout/draw.py from the kit's PCells, one module a block (layout/ota.py, layout/mdac.py). `make layout` writes
+build/layout/ota.gds and mdac.gds (never committed) and `make layout-png` redraws the two pictures below. Each
+block has its own sign-off configuration (signoff/ota.toml, signoff/mdac.toml) with DRC, LVS, the extracted
+capacitance and one row on the block alone, and both pass on their own.
+
+| Block | Size | Drawn as |
+|---|---|---|
+| ota | 97.2 x 131.2 um | interdigitated input pair and tail (ABBA), common-centroid pMOS fold sources, sinks interleaved in thirds, mirror-symmetric CMFB and load capacitors, Metal3 channel tracks under each row joined by Metal5 spines |
+| mdac | 271.5 x 163.0 um | C1 and C2 of both sides on the diagonals of a 2 x 2 core in a 4 x 4 array with a ring of 12 dummies, each side's C_AZ split over two columns either side of the array, summing nodes on shielded tracks under a vss Metal5 plate |
+
+The channel benches simulate the extracted OTA. They still simulate the mdac's schematic, because with its
+extraction in place the first residue comes out 4 to 7% small from control nets coupling onto the plates
+(signoff/pending, mdac-layout; doc/design_notes.md, Converter layout).
+
+![Residue OTA layout](doc/ota_layout.png)
+![Converter array and switches layout](doc/mdac_layout.png)
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -159,5 +180,6 @@ transistor benches use two.
 | benches/ | ngspice decks and the pixel bench model |
 | scripts/ | measurements and their tests |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| layout/ | the drawing script of the drawn blocks |
+| doc/ | design review table, design notes and layout pictures |
 | tests/ | planted faults and test inputs |
