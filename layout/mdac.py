@@ -74,53 +74,64 @@ def micron(value):
 # Summing nodes sit on the highest tracks, next to the lanes from the plates, each between two vss tracks
 # and under a vss Metal5 plate. The auto-zero plates azp and azn join the summing nodes in every amplifying
 # clock, so a control track beside them would kick the residue at each edge.
-SHIELDED = ["vss", "t1p", "vss", "xp", "vss", "azp", "vss", "ota_inn", "vss", "ota_inp", "vss", "azn", "vss",
-            "xn", "vss", "t1n", "vss"]
+SHIELDED = ["vss", "ota_inn", "vss", "ota_inp", "vss", "azn", "vss", "azp", "vss", "xp", "vss", "xn", "vss",
+            "t1n", "vss", "t1p", "vss"]
 TRACKS = """
-    smp xg_rlo_0 xg_c2v_0 d_hi_m q_lo d_lo dec_n2 xd_dn_0 xd_mid_0 pha
-    vcal phs_b sel_vcal force_d_mb d_lo_b
     vss
-    b1p tie xg_azi_0 sel_vcal_b xg_scal_0 c2hold_b q_hi d_hi xd_up_0 dn xd_gmid_0
+    b1p
     vss
-    smp_cal_b xd_n1_0
-    rst_b az phx_b pa1_b xd_dn_1 xd_gup_0 xd_gdn_0
-    vo ser phx pa1 mid
-    rst d_hi_mb d_lo_m force_en force_en_h
-    phs eg_int xd_n2_0
-    smp_vo_b xg_seg_0 xg_c2h_0 xg_rhi_0 d_lo_mb force_en_m force_d force_d_h up
-    g_dn_b
-    smp_vo force_en_mb force_d_m force_en_b xd_up_1
-    vrn xg_svo_0
-    outp b1n eg_int_b dec_n1
-    vcm g_up
-    g_dn
-    vrp
-    outn
+    b1n
     vss
-    g_up_b
-    vss
-    b2p vrefa
-    vss
-    c2vcm
-    g_mid
-    rst_high
-    g_mid_b
-    c2vcm_b
-    smp_eg
-    rst_high_b
-    az_outer
-    smp_eg_b
-    ser_b
-    az_b
-    t1x
-    az_in
-    t1x_b
-    az_in_b
-    rst_low
+    b2p
     vss
     b2n
     vss
+    outp
+    vss
+    outn
+    vss
+    vrp
+    vrn xg_svo_0
+    vcm
+    vo
+    vcal
+    vrefa
+    smp xg_rlo_0 xg_c2v_0 d_hi_m q_lo d_lo dec_n2 xd_dn_0 xd_mid_0 pha
+    ser phx pa1 mid
+    rst d_hi_mb d_lo_m force_en force_en_h
+    phs eg_int xd_n2_0
+    smp_vo force_en_mb force_d_m force_en_b xd_up_1
+    g_up
+    g_dn
+    c2vcm
+    g_mid
+    rst_high
+    smp_eg
+    rst_low
+    sel_vcal force_d_mb d_lo_b
+    xd_n1_0
+    tie xg_azi_0 sel_vcal_b xg_scal_0 c2hold_b q_hi d_hi xd_up_0 dn xd_gmid_0
+    az phx_b pa1_b xd_dn_1 xd_gup_0 xd_gdn_0
+    xg_seg_0 xg_c2h_0 xg_rhi_0 d_lo_mb force_en_m force_d force_d_h up
+    eg_int_b dec_n1
+    az_outer
+    t1x
+    az_in
     tie_b
+    t1x_b
+    az_in_b
+    az_b
+    phs_b
+    smp_cal_b
+    rst_b
+    smp_vo_b
+    g_dn_b
+    g_up_b
+    g_mid_b
+    c2vcm_b
+    rst_high_b
+    smp_eg_b
+    ser_b
     rst_low_b
 """.strip().splitlines() + SHIELDED
 
