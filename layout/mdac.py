@@ -171,6 +171,10 @@ PLACEMENT = """
 # summing nets short.
 SUMMING = re.compile(r"xs_(t1p|t1n|serp|sern|xs|tie|az_in|azp|azn)")
 
+# The pMOS gate straps of the plate and output switches run beside the plate's own strap from the upper
+# row down through the summing tracks, so each gets a vss strap on both sides.
+PLATES = {"b1p", "b1n", "b2p", "b2n", "outp", "outn"}
+
 PITCH = 0.51        # contact columns of a device, and so of its straps
 TRACK_PITCH = 0.5
 SHIELD_PITCH = 1.0
@@ -194,8 +198,8 @@ class Row:
         rect(cell, layer, x1, self.y(y1), x2, self.y(y2))
 
 
-def draw_device(cell, row, x, model, nets, params):
-    """Places one MOS at x and returns its terminals as (net, x, local y)."""
+def draw_device(cell, row, x, model, nets, params, shielded=False):
+    """Places one MOS at x and returns its terminals as (net, x, local y), its width and its shield columns."""
     layout = cell.layout()
     width, fingers = micron(params["w"]), int(params.get("ng", 1))
     device = pcell(layout, "nmos" if "nmos" in model else "pmos", w=params["w"], l=params["l"], ng=fingers)
@@ -204,8 +208,11 @@ def draw_device(cell, row, x, model, nets, params):
     drain, gate, source = nets[0], nets[1], nets[2]
     finger = width / fingers
 
-    # gate bar and contact beyond the drain side, one column past the last strip
-    gate_x = x + 0.15 + PITCH * (fingers + 1)
+    # gate bar and contact beyond the drain side, one column past the last strip, or two with a shield
+    # column on each side of the gate strap
+    spare = 1 if shielded else 0
+    gate_x = x + 0.15 + PITCH * (fingers + 1 + spare)
+    shields = [gate_x - PITCH, gate_x + PITCH] if shielded else []
     for index in range(fingers):
         row.rect(cell, "GatPoly", x + 0.34 + PITCH * index, finger + 0.1, x + 0.47 + PITCH * index, finger + 0.3)
     row.rect(cell, "GatPoly", x + 0.34, finger + 0.25, gate_x + 0.15, finger + 0.55)
@@ -222,7 +229,7 @@ def draw_device(cell, row, x, model, nets, params):
             # pad stretched past a short strip to the least Metal1 area
             row.rect(cell, "Metal1", strip - 0.145, finger - 0.4, strip + 0.145, finger)
             terminals.append((net, strip, finger - 0.145))
-    return terminals, PITCH * (fingers + 2)
+    return terminals, PITCH * (fingers + 2 + 2 * spare), shields
 
 
 def draw_mdac(layout):
@@ -363,6 +370,7 @@ def draw_mdac(layout):
     # devices, packed left to right around the lane windows of the upper row
     cursor = {"lower": 0.0, "upper": 0.0}
     terminals = []
+    gate_shields = []
     straps = []
     wells_out = []
     for name in PLACEMENT:
@@ -376,7 +384,8 @@ def draw_mdac(layout):
         summing = bool(SUMMING.match(name))
         side = "upper" if summing or "pmos" in model else "lower"
         island = summing and "nmos" in model
-        width = PITCH * (fingers + 2) + (2.1 if island else 0.0)
+        shielded = "pmos" in model and not summing and bool(PLATES & {nets[0], nets[2]})
+        width = PITCH * (fingers + 2 + (2 if shielded else 0)) + (2.1 if island else 0.0)
         # the rows keep abreast, so a gate's nMOS and pMOS share their tracks' span
         x = max(cursor[side], cursor["lower" if side == "upper" else "upper"] - 2.0)
         while side == "upper" and any(x < high and x + width > low for low, high in windows):
@@ -391,8 +400,9 @@ def draw_mdac(layout):
             top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(x + 0.4, prow.y(p_height))))
             wells_out.append(db.DBox(x + 0.1, prow.y(p_height + 0.7), x + width - 0.5, prow.y(p_height - max(finger, 0.78) - 0.4)))
             x += 1.6
-        found, _ = draw_device(top, row, x, model, nets, params)
+        found, _, shields = draw_device(top, row, x, model, nets, params, shielded)
         terminals += [(row, net, tx, ty) for net, tx, ty in found]
+        gate_shields += [(row, sx, finger - 0.4, nets[1]) for sx in shields]
     length = max(cursor.values())
 
     # straps from terminals to tracks
@@ -406,6 +416,15 @@ def draw_mdac(layout):
             via(top, x, row.y(local), 1, 4)
             wire(top, 4, x, row.y(local), x, y)
             via(top, x, y, 3, 4, track=3)
+
+    # vss straps beside the shielded gates, down to the gate's track
+    shield_tracks = [track_y[index] for index, line in enumerate(TRACKS) if line.split() == ["vss"]]
+    for row, x, local, gate in gate_shields:
+        low = track_y[track_index[gate][-1]]
+        wire(top, 4, x, row.y(local), x, low)
+        for y in shield_tracks:
+            if low < y < row.y(local):
+                via(top, x, y, 3, 4, track=3)
 
     # rails with their substrate and well taps
     start, end = -1.0, length + 1.0
@@ -427,7 +446,6 @@ def draw_mdac(layout):
     label(top, 1, start + 0.5, prow.y(-1.1), "vdd")
 
     # vss straps from the lower rail to every shield track
-    shield_tracks = [track_y[index] for index, line in enumerate(TRACKS) if line.split() == ["vss"]]
     for x in straps:
         via(top, x, nrow.y(-1.15), 1, 2)
         wire(top, 2, x, nrow.y(-1.15), x, shield_tracks[-1])
