@@ -69,11 +69,14 @@ def micron(value):
 # mdac
 
 # Tracks of the field from the bottom up, each line one track shared by nets that never overlap on it.
-# A signal and its complement never share a boundary, so their edges never load each other twice, and the
-# plates' tracks have vss tracks beside them where a control track would otherwise kick them.
+# A signal and its complement never share a boundary, so their edges never load each other twice.
+# The plate and output tracks sit at the bottom, each between vss tracks, so the nMOS straps to them stay
+# short, and the pMOS gates of the plate switches sit at the top, so their straps stay short too.
 # Summing nodes sit on the highest tracks, next to the lanes from the plates, each between two vss tracks
 # and under a vss Metal5 plate. The auto-zero plates azp and azn join the summing nodes in every amplifying
-# clock, so a control track beside them would kick the residue at each edge.
+# clock, so a control track beside them would kick the residue at each edge. The P and N nets alternate
+# down from the top (t1p, t1n, xn, xp, azp, azn, ota_inp, ota_inn), so both sides' straps have the same
+# total length beside the switch gates.
 SHIELDED = ["vss", "ota_inn", "vss", "ota_inp", "vss", "azn", "vss", "azp", "vss", "xp", "vss", "xn", "vss",
             "t1n", "vss", "t1p", "vss"]
 TRACKS = """
@@ -169,6 +172,8 @@ PLACEMENT = """
 
 # Switches on the summing nodes, nMOS too, go in the upper row, drawn at its track side to keep the
 # summing nets short.
+# A device's gate strap lies beside its drain strap, so the switches bridging P and N (tie, xs, outs,
+# b2s) have the nMOS drain on the P side and the pMOS drain on the N side in ip/mdac.sp.
 SUMMING = re.compile(r"xs_(t1p|t1n|serp|sern|xs|tie|az_in|azp|azn)")
 
 # The pMOS gate straps of the plate and output switches run beside the plate's own strap from the upper
