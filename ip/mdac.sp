@@ -208,15 +208,15 @@ xs_b2n_outp b2n ser_b outn vdd sg13_lv_pmos w=24u l=0.13u ng=1 as=8.16p ad=8.16p
 * the path through t1x and the tie is too slow at ss_cold and leaves about 1e-3 of it for the next
 * conversion.
 xs_xsn xp rst xn vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ C2 top plates, cycle 1 only
-xs_xsp xn rst_b xp vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xs_xsp xp rst_b xn vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xs_b2sn b2p rst_low b2n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ C2 bottom plates at EG low
-xs_b2sp b2n rst_low_b b2p vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs_b2sp b2p rst_low_b b2n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs_t1pn t1p t1x xp vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 9k at ss and -20 C, in the loop's feedback path
 xs_t1pp t1p t1x_b xp vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xs_t1nn t1n t1x xn vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xs_t1np t1n t1x_b xn vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xs_tien t1p tie t1n vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ near off at mid-rail, 1.14 V and -20 C, so wide to share the kick before the tie opens
-xs_tiep t1n tie_b t1p vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xs_tiep t1p tie_b t1n vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xs_t1p_rstn t1p rst vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs_t1p_rstp t1p rst_b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs_t1n_rstn t1n rst vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -237,7 +237,7 @@ xg_azin1 az_in rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p 
 xi_azip az_in_b az_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives 16u of inner switch gates
 xi_azin az_in_b az_in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xs_outsn outp rst outn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ output short, far below the pair's 1/gm
-xs_outsp outn rst_b outp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs_outsp outp rst_b outn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs_azpn azp az_outer vcm vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ set most of the auto-zero time constant at 4u/8u (26 ns at ss_cold)
 xs_azpp azp az_b vcm vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as wide as the nMOS, so the overlaps cancel
 xs_aznn azn az_outer vcm vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u

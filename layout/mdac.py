@@ -172,8 +172,8 @@ PLACEMENT = """
 
 # Switches on the summing nodes, nMOS too, go in the upper row, drawn at its track side to keep the
 # summing nets short.
-# A device's gate strap lies beside its drain strap, so the switches bridging P and N (tie, xs, outs,
-# b2s) have the nMOS drain on the P side and the pMOS drain on the N side in ip/mdac.sp.
+# A device's gate strap lies beside its drain strap. The switches bridging P and N (tie, xs, outs, b2s)
+# keep both drains on the P side, so the kicks of a gate and its complement cancel there.
 SUMMING = re.compile(r"xs_(t1p|t1n|serp|sern|xs|tie|az_in|azp|azn)")
 
 # The pMOS gate straps of the plate and output switches run beside the plate's own strap from the upper
