@@ -176,8 +176,9 @@ PLACEMENT = """
 # keep both drains on the P side, so the kicks of a gate and its complement cancel there.
 SUMMING = re.compile(r"xs_(t1p|t1n|serp|sern|xs|tie|az_in|azp|azn)")
 
-# The pMOS gate straps of the plate and output switches run beside the plate's own strap from the upper
-# row down through the summing tracks, so each gets a vss strap on both sides.
+# The gate straps of the plate and output switches run beside the plate's own strap, the pMOS ones from
+# the upper row down through the summing tracks, so each gets a vss strap on both sides and one more
+# shields the device's first strip from its neighbour's gate.
 PLATES = {"b1p", "b1n", "b2p", "b2n", "outp", "outn"}
 
 PITCH = 0.51        # contact columns of a device, and so of its straps
@@ -207,6 +208,9 @@ def draw_device(cell, row, x, model, nets, params, shielded=False):
     """Places one MOS at x and returns its terminals as (net, x, local y), its width and its shield columns."""
     layout = cell.layout()
     width, fingers = micron(params["w"]), int(params.get("ng", 1))
+    spare = 1 if shielded else 0
+    start = x
+    x += PITCH * spare
     device = pcell(layout, "nmos" if "nmos" in model else "pmos", w=params["w"], l=params["l"], ng=fingers)
     mirror = db.DTrans.R0 if row.sign > 0 else db.DTrans.M0
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(mirror, x, row.base)))
@@ -214,10 +218,9 @@ def draw_device(cell, row, x, model, nets, params, shielded=False):
     finger = width / fingers
 
     # gate bar and contact beyond the drain side, one column past the last strip, or two with a shield
-    # column on each side of the gate strap
-    spare = 1 if shielded else 0
+    # column on each side of the gate strap and one before the first strip
     gate_x = x + 0.15 + PITCH * (fingers + 1 + spare)
-    shields = [gate_x - PITCH, gate_x + PITCH] if shielded else []
+    shields = [start + 0.15, gate_x - PITCH, gate_x + PITCH] if shielded else []
     for index in range(fingers):
         row.rect(cell, "GatPoly", x + 0.34 + PITCH * index, finger + 0.1, x + 0.47 + PITCH * index, finger + 0.3)
     row.rect(cell, "GatPoly", x + 0.34, finger + 0.25, gate_x + 0.15, finger + 0.55)
@@ -234,7 +237,7 @@ def draw_device(cell, row, x, model, nets, params, shielded=False):
             # pad stretched past a short strip to the least Metal1 area
             row.rect(cell, "Metal1", strip - 0.145, finger - 0.4, strip + 0.145, finger)
             terminals.append((net, strip, finger - 0.145))
-    return terminals, PITCH * (fingers + 2 + 2 * spare), shields
+    return terminals, PITCH * (fingers + 2 + 3 * spare), shields
 
 
 def draw_mdac(layout):
@@ -389,8 +392,8 @@ def draw_mdac(layout):
         summing = bool(SUMMING.match(name))
         side = "upper" if summing or "pmos" in model else "lower"
         island = summing and "nmos" in model
-        shielded = "pmos" in model and not summing and bool(PLATES & {nets[0], nets[2]})
-        width = PITCH * (fingers + 2 + (2 if shielded else 0)) + (2.1 if island else 0.0)
+        shielded = not summing and bool(PLATES & {nets[0], nets[2]})
+        width = PITCH * (fingers + 2 + (3 if shielded else 0)) + (2.1 if island else 0.0)
         # the rows keep abreast, so a gate's nMOS and pMOS share their tracks' span
         x = max(cursor[side], cursor["lower" if side == "upper" else "upper"] - 2.0)
         while side == "upper" and any(x < high and x + width > low for low, high in windows):
@@ -425,11 +428,12 @@ def draw_mdac(layout):
     # vss straps beside the shielded gates, down to the gate's track
     shield_tracks = [track_y[index] for index, line in enumerate(TRACKS) if line.split() == ["vss"]]
     for row, x, local, gate in gate_shields:
-        low = track_y[track_index[gate][-1]]
-        wire(top, 4, x, row.y(local), x, low)
+        level = 4 if row.sign < 0 else 2
+        low, high = sorted([track_y[track_index[gate][-1]], row.y(local)])
+        wire(top, level, x, low, x, high)
         for y in shield_tracks:
-            if low < y < row.y(local):
-                via(top, x, y, 3, 4, track=3)
+            if low < y < high:
+                via(top, x, y, min(level, 3), max(level, 3), track=3)
 
     # rails with their substrate and well taps
     start, end = -1.0, length + 1.0
