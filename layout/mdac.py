@@ -69,58 +69,72 @@ def micron(value):
 # mdac
 
 # Tracks of the field from the bottom up, each line one track shared by nets that never overlap on it.
-# A signal and its complement never share a boundary, so their edges never load each other twice, and the
-# plates' tracks have vss tracks beside them where a control track would otherwise kick them.
+# A signal and its complement never share a boundary, so their edges never load each other twice.
+# The plate and output tracks sit at the bottom, each between vss tracks, so the nMOS straps to them stay
+# short, and the pMOS gates of the plate switches sit at the top, so their straps stay short too.
 # Summing nodes sit on the highest tracks, next to the lanes from the plates, each between two vss tracks
 # and under a vss Metal5 plate. The auto-zero plates azp and azn join the summing nodes in every amplifying
-# clock, so a control track beside them would kick the residue at each edge.
-SHIELDED = ["vss", "t1p", "vss", "xp", "vss", "azp", "vss", "ota_inn", "vss", "ota_inp", "vss", "azn", "vss",
-            "xn", "vss", "t1n", "vss"]
+# clock, so a control track beside them would kick the residue at each edge. The P and N nets alternate
+# down from the top (t1p, t1n, xn, xp, azp, azn, ota_inp, ota_inn), so both sides' straps have the same
+# total length beside the switch gates.
+SHIELDED = ["vss", "ota_inn", "vss", "ota_inp", "vss", "azn", "vss", "azp", "vss", "xp", "vss", "xn", "vss",
+            "t1n", "vss", "t1p", "vss"]
 TRACKS = """
-    smp xg_rlo_0 xg_c2v_0 d_hi_m q_lo d_lo dec_n2 xd_dn_0 xd_mid_0 pha
-    vcal phs_b sel_vcal force_d_mb d_lo_b
     vss
-    b1p tie xg_azi_0 sel_vcal_b xg_scal_0 c2hold_b q_hi d_hi xd_up_0 dn xd_gmid_0
+    b1p
     vss
-    smp_cal_b xd_n1_0
-    rst_b az phx_b pa1_b xd_dn_1 xd_gup_0 xd_gdn_0
-    vo ser phx pa1 mid
-    rst d_hi_mb d_lo_m force_en force_en_h
-    phs eg_int xd_n2_0
-    smp_vo_b xg_seg_0 xg_c2h_0 xg_rhi_0 d_lo_mb force_en_m force_d force_d_h up
-    g_dn_b
-    smp_vo force_en_mb force_d_m force_en_b xd_up_1
-    vrn xg_svo_0
-    outp b1n eg_int_b dec_n1
-    vcm g_up
-    g_dn
-    vrp
-    outn
+    b1n
     vss
-    g_up_b
-    vss
-    b2p vrefa
-    vss
-    c2vcm
-    g_mid
-    rst_high
-    g_mid_b
-    c2vcm_b
-    smp_eg
-    rst_high_b
-    az_outer
-    smp_eg_b
-    ser_b
-    az_b
-    t1x
-    az_in
-    t1x_b
-    az_in_b
-    rst_low
+    b2p
     vss
     b2n
     vss
+    outp
+    vss
+    outn
+    vss
+    vrp
+    vrn xg_svo_0
+    vcm
+    vo
+    vcal
+    vrefa
+    smp xg_rlo_0 xg_c2v_0 d_hi_m q_lo d_lo dec_n2 xd_dn_0 xd_mid_0 pha
+    ser phx pa1 mid
+    rst d_hi_mb d_lo_m force_en force_en_h
+    phs eg_int xd_n2_0
+    smp_vo force_en_mb force_d_m force_en_b xd_up_1
+    g_up
+    g_dn
+    c2vcm
+    g_mid
+    rst_high
+    smp_eg
+    rst_low
+    sel_vcal force_d_mb d_lo_b
+    xd_n1_0
+    tie xg_azi_0 sel_vcal_b xg_scal_0 c2hold_b q_hi d_hi xd_up_0 dn xd_gmid_0
+    az phx_b pa1_b xd_dn_1 xd_gup_0 xd_gdn_0
+    xg_seg_0 xg_c2h_0 xg_rhi_0 d_lo_mb force_en_m force_d force_d_h up
+    eg_int_b dec_n1
+    az_outer
+    t1x
+    az_in
     tie_b
+    t1x_b
+    az_in_b
+    az_b
+    phs_b
+    smp_cal_b
+    rst_b
+    smp_vo_b
+    g_dn_b
+    g_up_b
+    g_mid_b
+    c2vcm_b
+    rst_high_b
+    smp_eg_b
+    ser_b
     rst_low_b
 """.strip().splitlines() + SHIELDED
 
@@ -158,7 +172,14 @@ PLACEMENT = """
 
 # Switches on the summing nodes, nMOS too, go in the upper row, drawn at its track side to keep the
 # summing nets short.
+# A device's gate strap lies beside its drain strap. The switches bridging P and N (tie, xs, outs, b2s)
+# keep both drains on the P side, so the kicks of a gate and its complement cancel there.
 SUMMING = re.compile(r"xs_(t1p|t1n|serp|sern|xs|tie|az_in|azp|azn)")
+
+# The gate straps of the plate and output switches run beside the plate's own strap, the pMOS ones from
+# the upper row down through the summing tracks, so each gets a vss strap on both sides and one more
+# shields the device's first strip from its neighbour's gate.
+PLATES = {"b1p", "b1n", "b2p", "b2n", "outp", "outn"}
 
 PITCH = 0.51        # contact columns of a device, and so of its straps
 TRACK_PITCH = 0.5
@@ -183,18 +204,23 @@ class Row:
         rect(cell, layer, x1, self.y(y1), x2, self.y(y2))
 
 
-def draw_device(cell, row, x, model, nets, params):
-    """Places one MOS at x and returns its terminals as (net, x, local y)."""
+def draw_device(cell, row, x, model, nets, params, shielded=False):
+    """Places one MOS at x and returns its terminals as (net, x, local y), its width and its shield columns."""
     layout = cell.layout()
     width, fingers = micron(params["w"]), int(params.get("ng", 1))
+    spare = 1 if shielded else 0
+    start = x
+    x += PITCH * spare
     device = pcell(layout, "nmos" if "nmos" in model else "pmos", w=params["w"], l=params["l"], ng=fingers)
     mirror = db.DTrans.R0 if row.sign > 0 else db.DTrans.M0
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(mirror, x, row.base)))
     drain, gate, source = nets[0], nets[1], nets[2]
     finger = width / fingers
 
-    # gate bar and contact beyond the drain side, one column past the last strip
-    gate_x = x + 0.15 + PITCH * (fingers + 1)
+    # gate bar and contact beyond the drain side, one column past the last strip, or two with a shield
+    # column on each side of the gate strap and one before the first strip
+    gate_x = x + 0.15 + PITCH * (fingers + 1 + spare)
+    shields = [start + 0.15, gate_x - PITCH, gate_x + PITCH] if shielded else []
     for index in range(fingers):
         row.rect(cell, "GatPoly", x + 0.34 + PITCH * index, finger + 0.1, x + 0.47 + PITCH * index, finger + 0.3)
     row.rect(cell, "GatPoly", x + 0.34, finger + 0.25, gate_x + 0.15, finger + 0.55)
@@ -211,7 +237,7 @@ def draw_device(cell, row, x, model, nets, params):
             # pad stretched past a short strip to the least Metal1 area
             row.rect(cell, "Metal1", strip - 0.145, finger - 0.4, strip + 0.145, finger)
             terminals.append((net, strip, finger - 0.145))
-    return terminals, PITCH * (fingers + 2)
+    return terminals, PITCH * (fingers + 2 + 3 * spare), shields
 
 
 def draw_mdac(layout):
@@ -352,6 +378,7 @@ def draw_mdac(layout):
     # devices, packed left to right around the lane windows of the upper row
     cursor = {"lower": 0.0, "upper": 0.0}
     terminals = []
+    gate_shields = []
     straps = []
     wells_out = []
     for name in PLACEMENT:
@@ -365,7 +392,8 @@ def draw_mdac(layout):
         summing = bool(SUMMING.match(name))
         side = "upper" if summing or "pmos" in model else "lower"
         island = summing and "nmos" in model
-        width = PITCH * (fingers + 2) + (2.1 if island else 0.0)
+        shielded = not summing and bool(PLATES & {nets[0], nets[2]})
+        width = PITCH * (fingers + 2 + (3 if shielded else 0)) + (2.1 if island else 0.0)
         # the rows keep abreast, so a gate's nMOS and pMOS share their tracks' span
         x = max(cursor[side], cursor["lower" if side == "upper" else "upper"] - 2.0)
         while side == "upper" and any(x < high and x + width > low for low, high in windows):
@@ -380,8 +408,9 @@ def draw_mdac(layout):
             top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(x + 0.4, prow.y(p_height))))
             wells_out.append(db.DBox(x + 0.1, prow.y(p_height + 0.7), x + width - 0.5, prow.y(p_height - max(finger, 0.78) - 0.4)))
             x += 1.6
-        found, _ = draw_device(top, row, x, model, nets, params)
+        found, _, shields = draw_device(top, row, x, model, nets, params, shielded)
         terminals += [(row, net, tx, ty) for net, tx, ty in found]
+        gate_shields += [(row, sx, finger - 0.4, nets[1]) for sx in shields]
     length = max(cursor.values())
 
     # straps from terminals to tracks
@@ -395,6 +424,16 @@ def draw_mdac(layout):
             via(top, x, row.y(local), 1, 4)
             wire(top, 4, x, row.y(local), x, y)
             via(top, x, y, 3, 4, track=3)
+
+    # vss straps beside the shielded gates, down to the gate's track
+    shield_tracks = [track_y[index] for index, line in enumerate(TRACKS) if line.split() == ["vss"]]
+    for row, x, local, gate in gate_shields:
+        level = 4 if row.sign < 0 else 2
+        low, high = sorted([track_y[track_index[gate][-1]], row.y(local)])
+        wire(top, level, x, low, x, high)
+        for y in shield_tracks:
+            if low < y < high:
+                via(top, x, y, min(level, 3), max(level, 3), track=3)
 
     # rails with their substrate and well taps
     start, end = -1.0, length + 1.0
@@ -416,7 +455,6 @@ def draw_mdac(layout):
     label(top, 1, start + 0.5, prow.y(-1.1), "vdd")
 
     # vss straps from the lower rail to every shield track
-    shield_tracks = [track_y[index] for index, line in enumerate(TRACKS) if line.split() == ["vss"]]
     for x in straps:
         via(top, x, nrow.y(-1.15), 1, 2)
         wire(top, 2, x, nrow.y(-1.15), x, shield_tracks[-1])
