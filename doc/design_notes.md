@@ -215,13 +215,25 @@ couplings group by group. azp and azn joined the shielded tracks and their switc
 signal kept off its complement's neighbouring track and vss tracks beside the plate tracks the error came to
 15.9 LSB.
 
-**The extracted first residue is still 4 to 7% small (settle, ss_cold, -20 C: 54.9 ns and 22.7 mV full-scale
-error; convert, tt: 15.9 LSB).** Keeping only the extracted capacitances to vss and vdd gives r1 = -187.6 mV at tt
-against -189.2 mV on the schematic and -182 mV with everything extracted, and keeping the couplings that touch
-analog nets while dropping those among control nets makes it worse (-177.8 mV). So the loss comes from coupling
-between control nets and the plates, and the P side carries more than the N side (t1p and xp 130 fF against 80 fF
-for t1n and xn). The channel keeps the mdac schematic until the switches are placed mirrored about the array's
-axis and the plate and output tracks are kept further from the control nets.
+**The extracted first residue was 4 to 7% small (settle, ss_cold, -20 C: 53.8 ns and 23.6 mV full-scale error;
+convert, tt: 15.9 LSB).** Keeping only the extracted capacitances to vss and vdd gave r1 = -187.6 mV at tt against
+-189.2 mV on the schematic and -182 mV with everything extracted, which pointed at coupling from control nets, and
+the P side carried more than the N side (t1p and xp 130 fF against 80 fF for t1n and xn). The pMOS gate strap of
+every plate switch ran beside the plate's own strap for about 30 um at 0.51 um pitch (b1p to phs_b 10.5 fF, outp to
+smp_cal_b 9.2 fF). The plate and output tracks moved to the bottom of the field between vss tracks and the pMOS
+gate tracks to the top, every plate and output switch got vss straps on both sides of its gate strap, and the
+summing tracks were reordered (t1p, t1n, xn, xp, azp, azn, ota_inp, ota_inn from the top) so both sides' straps
+have equal length. Control coupling on the plates fell from 37 to 67 fF to 2 to 4 fF and on the outputs to 6 to
+8 fF, and the summing nodes carry 97 fF (P) and 90 fF (N). The residue stayed 3.2 to 4.4% small (settle, ss_cold,
+-20 C: 53.8 ns, 17.0 mV) and convert at tt went to 21.2 LSB, so control coupling is not the cause. Left to separate:
+the couplings from the OTA inputs to the outputs (ota_inn to outp 8.0 fF, ota_inp to outn 7.4 fF), xp to azp
+(5.3 fF), t1p to t1n (4.3 fF), and outp's load to vss, up from 9 to 80 fF. The channel keeps the mdac schematic.
+
+**Rewriting the bridge switches with the N side at the pMOS drain made the code error worse (convert, tt, extracted
+mdac).** The error rose from 15.9 to 25.9 LSB. A device's gate strap lies beside its drain strap, so with both
+drains of the tie, output-short and C2-short switches on the P side the kicks of a gate and its complement cancel
+there; with the pMOS drain on the N side they split into one kick a side, a differential error. Both drains stay
+on the P side.
 
 **C2/C1 read 1.0099 on the schematic (mdac ratio bench, tt).** The floating summing node drifted about 5.5 uV/ns
 from leakage. The bench steps V_O up and back down and takes the mean.
@@ -235,6 +247,13 @@ runs on the track side. NW.f and NBL.e came from the nMOS placed inside the pMOS
 from the island tap and the track-side N-well tap 1.3 um from the devices. M1.d: via pads on 0.3 um strips were
 under the least area and are stretched. M3.b: 0.29 um via pads on 0.26 um tracks made notches at 0.47 um pitch, so
 pads on tracks are drawn at track width.
+
+**The OTA input common mode ran 138 mV below VCM after an overexposed pixel (channel, tt, extracted OTA).** The
+pixels in range keep it 22 to 25 mV below VCM. In the overexposed pixel's conversion it drifts from -25 to -60 mV,
+and in the next conversion it starts at -138 mV and is still -103 mV at its end, because the common mode held on
+the floating C_AZ pair settles only at an auto-zero, about a quarter of its error each time. That conversion's code
+is still 1.1 LSB from ideal at tt. The row ota_input_cm stays pending; a faster common-mode reset of C_AZ after an
+overload is not designed yet.
 
 ## Converter timing
 
