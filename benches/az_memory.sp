@@ -88,8 +88,8 @@ rcm cmset xota.cmctl 1g
 x1 pos_s low_s clk_s amp_s first_s low_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vddhv op1 on1 ip1 in1 pha1 copy
 x2 neg_s low_s clk_s amp_s first_s low_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vddhv op2 on2 ip2 in2 pha2 copy
 
-* a path to ground for the capacitor-only nodes, light enough for the 1 G hints on an extracted block
-.option rshunt=1e12
+* a path to ground for the capacitor-only nodes; with 1e12 the two copies found no operating point at tt
+.option rshunt=1e11
 
 * latches at their state after a conversion while the operating point is found, as in the settle bench
 .ic v(x1.q_hi)=0 v(x1.q_hi_b)=1 v(x1.q_lo)=0 v(x1.q_lo_b)=1

@@ -53,7 +53,7 @@ def values(path):
                 value = float(line["value"])
             except ValueError:
                 raise TableError(f"{path}: '{line['value']}' is not a number for {line['row']}") from None
-            corner = line["where"].split()[0] if line["where"] else ""
+            corner = line["where"].split()[0].rstrip(",") if line["where"] else ""
             figures.setdefault(line["row"], {}).setdefault(corner, []).append(value)
             netlists[line["row"]] = line["netlist"]
     return figures, netlists
