@@ -187,8 +187,8 @@ spines 6 um. That leaves 650 fF of wiring, 42 to 47 fF on a fold node and 1.7 fF
 and xm10 one device a finger, so cmctl carried 30 such shunts and drew about 107 pA against about 20 pA with the
 two schematic devices. Across the 1 Gohm that sets cmctl's operating point that is about 0.11 V, so the run
 started with the output common mode 86 mV high and the switched-capacitor CMFB did not recover within 250 ns
-(43.3 ns, 62 mV). The settle and az_memory benches now use 1e12 ohm, which still gives every case an operating
-point at ff_hot and -20 C. With the extracted OTA the bench then settles in 35.8 ns at ss_cold and -20 C (34.5 ns
+(43.3 ns, 62 mV). The settle bench now uses 1e12 ohm, which still gives every case an operating point at ff_hot
+and -20 C. The az_memory bench, two copies in one deck, found no operating point at tt with 1e12 and keeps 1e11. With the extracted OTA the bench then settles in 35.8 ns at ss_cold and -20 C (34.5 ns
 on the schematic) with the input common mode 2.4 mV from VCM, and in 27.1 ns at ff_hot and -20 C.
 
 **DRC errors on Via3, Metal3 and Metal4 where a spine met a stub of its own net (ota, kit DRC).** The spine search
