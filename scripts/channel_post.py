@@ -14,8 +14,8 @@ CAL_DIGITS = 14
 PIXELS = 6
 # The fifth pixel lies far beyond full scale; the sixth, dark, shows how the channel recovers from it.
 OVEREXPOSED = 4
-LEVELS = [0, 1, 2, 3]
-IN_RANGE = [0, 1, 2, 3, 5]
+LEVELS = list(range(OVEREXPOSED))
+IN_RANGE = [number for number in range(PIXELS) if number != OVEREXPOSED]
 THRESHOLD = 0.6
 VCM = 0.6
 
