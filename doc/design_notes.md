@@ -252,8 +252,15 @@ pads on tracks are drawn at track width.
 pixels in range keep it 22 to 25 mV below VCM. In the overexposed pixel's conversion it drifts from -25 to -60 mV,
 and in the next conversion it starts at -138 mV and is still -103 mV at its end, because the common mode held on
 the floating C_AZ pair settles only at an auto-zero, about a quarter of its error each time. That conversion's code
-is still 1.1 LSB from ideal at tt. The row ota_input_cm stays pending; a faster common-mode reset of C_AZ after an
-overload is not designed yet.
+is still 1.1 LSB from ideal at tt. The waveforms of that run show how. In the overexposed pixel's conversion the
+outputs clip (outn at 0 V from the fourth cycle) and the loop lets go of the inputs, which end 0.85 and 0.23 V apart
+with their common mode at 0.54 V. In the next reset clock the outputs are shorted and the inner auto-zero switches
+are open, so the OTA runs with its inputs still floating at that common mode, and the output common mode comes to
+0.512 V instead of 0.587 V. The auto-zero then ties inputs and outputs together, and the common-mode loop has to
+recharge both C_AZ (3.4 pF a side) with the OTA's few microamperes of common-mode current, so it gets about a fifth of
+the way in one clock (0.514, then 0.532 V at the following conversion). The row ota_input_cm stays pending. The
+change that follows from this is a tie of the OTA inputs to VCM during rst, so that every auto-zero starts from VCM;
+it adds switches on the OTA inputs and is reviewed before it is designed.
 
 ## Converter timing
 
