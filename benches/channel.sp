@@ -49,6 +49,8 @@ ilight pd 0 pwl(0u 0 10.1752u {light0} 11.0498u {light0} 11.0500u 0 11.1502u {li
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 col xcol.vo xcol.ota_inp xcol.ota_inn
 + xcol.outp xcol.outn xcol.q_hi xcol.q_lo xcol.strobe xcol.pha xcol.phx i(vdd) i(vhv)
 
+* KLU, because the default Sparse 1.3 takes three times as long to factor for the same time points
+.options klu
 .tran 0.5n 17.75u
 
 .control
