@@ -183,8 +183,10 @@ PLATES = {"b1p", "b1n", "b2p", "b2n", "outp", "outn"}
 
 # The inner auto-zero switches have the OTA input and the output on neighbouring strips. C_AZ passes the
 # charge of any coupling between those straps on to the summing node, so it adds to C2 (8 fF took 3.6% off
-# the residue). The output strap steps one column out on Metal3 and a vss strap runs between the two.
-SPLIT = re.compile(r"xs_az_in")
+# the residue). Their first strap steps one column out on Metal3 and a vss strap runs between the two down to
+# the higher track. The output short and the C1 output switches get the same, as their straps loaded each
+# output with about 13 fF to the other output and to the C1 plate.
+SPLIT = re.compile(r"xs_(az_in|outsp|b1p_outp|b1n_outp)")
 
 PITCH = 0.51        # contact columns of a device, and so of its straps
 TRACK_PITCH = 0.5
@@ -421,7 +423,7 @@ def draw_mdac(layout):
         terminals += [(row, net, tx, ty, sx) for net, tx, ty, sx in found]
         gate_shields += [(row, sx, finger - 0.4, nets[1]) for sx in shields]
         if split_shield:
-            split_shields.append((row, *split_shield))
+            split_shields.append((row, *split_shield, max(track_y[track_index[net][-1]] for net in (nets[0], nets[2]))))
     length = max(cursor.values())
 
     # straps from terminals to tracks
@@ -452,11 +454,12 @@ def draw_mdac(layout):
             if low < y < high:
                 via(top, x, y, min(level, 3), max(level, 3), track=3)
 
-    # vss straps between the split output and input straps, down to the lowest shield track
-    for row, x, local in split_shields:
-        wire(top, 4, x, row.y(local), x, track_y[shield_low])
+    # vss straps between split straps, down to the shield track below the higher one's track
+    for row, x, local, upper in split_shields:
+        end = max(y for y in shield_tracks if y < upper)
+        wire(top, 4, x, row.y(local), x, end)
         for y in shield_tracks:
-            if track_y[shield_low] <= y < row.y(local):
+            if end <= y < row.y(local):
                 via(top, x, y, 3, 4, track=3)
 
     # rails with their substrate and well taps
