@@ -229,6 +229,29 @@ have equal length. Control coupling on the plates fell from 37 to 67 fF to 2 to 
 the couplings from the OTA inputs to the outputs (ota_inn to outp 8.0 fF, ota_inp to outn 7.4 fF), xp to azp
 (5.3 fF), t1p to t1n (4.3 fF), and outp's load to vss, up from 9 to 80 fF. The channel keeps the mdac schematic.
 
+**The extracted first residue was 3 to 5% small because of coupling from the OTA inputs to the outputs (settle, tt,
+27 C, extracted mdac).** Dropping the extracted couplings group by group from a copy of the netlist gave a gain of
+0.958 with everything, 0.994 without ota_inn to outp (8.0 fF) and ota_inp to outn (7.4 fF), and about 0.958 without
+any of the other groups (summing node to C_AZ plate, P to N summing nodes, references to plates). The schematic
+gives 1.0002. Once the inner auto-zero switch opens the OTA input floats, so the charge that the output pushes into
+it through the coupling passes through C_AZ onto the summing node, and the coupling adds to C2. It came from the
+inner auto-zero switches, whose input and output straps ran side by side for about 20 um. Their first strap now
+steps one column out on Metal3 with a vss strap between the two, which leaves 1.8 fF (the devices' own Metal1
+strips) and a gain of 0.985. Convert at tt went from 21.2 to 16.2 LSB and the full-scale residue at ss_cold and
+-20 C from 17.0 to 5.65 mV. Both still miss, so the column keeps the mdac schematic.
+
+**Shielding the output straps did not speed up settling (settle, ss_cold, -20 C, extracted mdac).** The output short
+and the C1 output switches got the same split straps. outp to outn fell from 13.4 to 3.3 fF and b1p to outp from
+13.7 to 3.1 fF, but outp to vss rose from 79 to 106 fF, so the total on outp stayed at 136 fF (outn 111 fF, about
+10 fF on the schematic) and settling stayed at 53.5 ns against 45. Settling is set by the total output load, so the
+track field needs less capacitance to vss on outp and outn, and both sides the same.
+
+**The extracted residue keeps a -3.9 mV offset from control couplings to the summing nodes (settle, tt, 27 C,
+extracted mdac).** The schematic gives +0.5 mV. Dropping every control-net coupling to t1p, xp, azp, ota_inn and
+their N partners brings it to +0.1 mV. The offset is spread over several gate straps (ser and ser_b 1.0 mV, the
+auto-zero gates 0.65 mV, rst and rst_b 0.14 mV, t1x none), each pair coupling unequally to the P and N nodes (ser
+less ser_b is +0.69 fF on P and +0.48 fF on N). It is not fixed yet.
+
 **Rewriting the bridge switches with the N side at the pMOS drain made the code error worse (convert, tt, extracted
 mdac).** The error rose from 15.9 to 25.9 LSB. A device's gate strap lies beside its drain strap, so with both
 drains of the tie, output-short and C2-short switches on the P side the kicks of a gate and its complement cancel
