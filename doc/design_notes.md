@@ -411,3 +411,22 @@ cases one after the other with alterparam and reset, and the latches take their 
 At ff_hot and -20 C the four runs take 4.9 minutes and settle in 25.6 ns. The dark case at gain one gave the
 same final residue (-386.958 mV) and settling time (25.57 ns) with the latches free as with them held by .ic,
 where that one case had converged by source stepping.
+
+**The solver did make a difference once the controller was co-simulated (channel and fpn, tt).** This ngspice
+build factors with Sparse 1.3 unless told otherwise, and with the d_cosim controller in the circuit KLU took a third
+of the factor and solve time for the same time points (96 532 against 96 548 accepted in the channel). The channel
+run fell from 26.2 to 23.5 CPU minutes with every code the same, so the channel bench uses KLU. On fpn the nominal
+sample and sample 1 read within 0.04 LSB with KLU, but sample 2's dark output moved 0.52 LSB, as if one tail digit
+had changed, so fpn stays on Sparse until the spread of that output is understood.
+
+**Coarser time steps and a looser trtol moved the figures (fpn and channel, tt).** A 5 ns cap in place of the 0.5 ns
+one moved fpn's dark output by 0.15 LSB for 10% less CPU, and a 2 ns cap stopped the channel with a time step too
+small 12 ns into its first pixel conversion. Three quarters of fpn's points are steps under 0.1 ns in the 6 ns after
+each rising clock edge, where the cap does not act. ngspice lowers trtol from 7 to 1 for the whole circuit when it
+holds an XSPICE device; setting it back to 7 cut 43 to 46% of the CPU time but moved the fpn radix from 1.9938 to
+1.9956 and three channel codes by 1 LSB. The benches keep the 0.5 ns cap and trtol at 1.
+
+**Four idle clocks unsettled the fpn calibration pair (fpn, tt, nominal).** With 4 idle clocks in place of 8 the pair
+solved to 1.99631 against 1.9938 and the dark output moved by 1.1 LSB. The OTA input common mode sits about 100 mV
+from VCM through the pair and moves only at each conversion's auto-zero, so the radix follows the number of
+auto-zeros before it, the same slow common-mode recovery as after an overexposed pixel (section Converter timing).
