@@ -429,4 +429,4 @@ holds an XSPICE device; setting it back to 7 cut 43 to 46% of the CPU time but m
 **Four idle clocks unsettled the fpn calibration pair (fpn, tt, nominal).** With 4 idle clocks in place of 8 the pair
 solved to 1.99631 against 1.9938 and the dark output moved by 1.1 LSB. The OTA input common mode sits about 100 mV
 from VCM through the pair and moves only at each conversion's auto-zero, so the radix follows the number of
-auto-zeros before it, the same slow common-mode recovery as after an overexposed pixel (section Converter timing).
+auto-zeros before it, the same slow common-mode recovery as after an overexposed pixel.
