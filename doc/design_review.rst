@@ -374,3 +374,90 @@ ss_cold.
      - minor
      - Measure at both gains, at ff_hot and after an over-ranged conversion.
      - az_memory bench at every corner (gain one); the rest is pending with overrange-recovery.
+
+A fourth change was reviewed before it is designed: a transmission gate from each OTA input (ota_inp, ota_inn) to
+VCM, closed during rst only, so that every auto-zero starts with both inner C_AZ plates at VCM. It answers the
+OTA input common mode lost after an overexposed pixel (row ota_input_cm) and the slow common-mode recovery after
+power-up that sets the idle clocks of the channel and fpn benches (design notes). The reviewer read the
+specification, the plan and the change, and worked the cases by hand with the plan's numbers and some assumed
+ones (OTA common-mode current about 3 uA, OTA input capacitance 0.3 to 0.5 pF a side). The verdict is to adopt it
+with conditions B1 to B3 and the tests of B4, B5 and B7. Note the worked case for gain two: any x above 0.4 V
+over-ranges at EG high, so there every highlight in a frame starts the fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The tie cures the common mode only if the outer C_AZ plates sit on VCM for all of rst. If they floated, the
+       voltage across C_AZ would survive and come back when the outer plate is tied later.
+     - blocking
+     - The outer switches are driven by az, which is high through rst (the inner switches take az and not rst),
+       so the condition holds in ip/mdac.sp; the overload bench confirms it.
+     - overload bench (not built yet).
+   * - B2
+     - The output common mode in rst (0.51 V after the overload) may come from the switched-capacitor CMFB's own
+       memory rather than from the floating inputs; the tie does not cure that part.
+     - must test
+     - Trace the CMFB control node and the output common mode at the end of rst in the conversion after an
+       overload before sizing anything.
+     - overload bench (not built yet).
+   * - B3
+     - At ss_cold, 1.14 V and -20 C a 4u/8u gate at mid-rail has about 1 to 1.5 kohm, a 3.4 to 5 ns time constant on
+       3.4 pF, and leaves 3 to 9% of the step after 12 ns of rst.
+     - must test
+     - Size for at most 4 ns at ss_cold with body effect, and keep rst at least 12 ns there.
+     - overload bench at ss_cold; phases bench.
+   * - B4
+     - Injection at rst's fall, about 2.4 fC on 3.8 pF (0.7 mV, mostly common mode) at ff_hot, lands at the start of
+       the 36 ns auto-zero, which absorbs it.
+     - note
+     - None.
+     - settle and fpn benches.
+   * - B5
+     - Leakage across the open gate in the amplifying clocks (1.4 us in a calibration conversion) sees only the
+       common-mode error and the offset, so it adds an offset and no nonlinearity.
+     - must test
+     - Hold the inner-node differential drift under 0.05 mV over 1.4 us at ff_hot and 85 C.
+     - overload bench at ff_hot.
+   * - B6
+     - About 15 fF more a side on the OTA inputs lowers C_AZ's division by 0.4%; settling grows by under 0.2 ns and
+       the noise estimate from 340 to 341 uV.
+     - note
+     - None.
+     - loop, settle and noise benches.
+   * - B7
+     - A calibration pair's radix follows the number of auto-zeros before it; with the tie every auto-zero starts
+       from the same state.
+     - must test
+     - The channel's radix with fewer idle clocks and a calibration right after a clamped V_O agree within 0.05%.
+     - channel bench (radix_spread_pct).
+   * - B8
+     - After an overload the tie draws about 50 fC per column from VCM (the C_AZ charge itself circulates between
+       the inner and outer switches). A row of overloaded columns on one VCM line draws about 50 pC.
+     - note
+     - State the charge per overload in the datasheet for the sensor's VCM buffer.
+     - datasheet (not built yet).
+   * - B9
+     - The added gates load rst and rst_b by about 45 fC/V and slow their edges at ss_cold by 0.1 to 0.3 ns; rst
+       does not set the sampling instant.
+     - note
+     - Resize the rst driver if the phases bench shows it.
+     - phases bench.
+   * - B10
+     - The plan says that the OTA is auto-zeroed during the 12 ns reset, while the built sequence shorts the outputs
+       in rst and closes the inner switches after it.
+     - note
+     - The plan's sequence is to be restated with the change.
+     - none.
+
+The reviewer also weighed two simpler options. Following the plan as written (auto-zero from the start of the
+clock) adds 12 ns of recharge and takes the recovery from about a fifth to a quarter a conversion, which is no fix.
+Tying the outputs to VCM during rst with the inner switches closed needs as many switches and puts nothing on the
+OTA inputs, but leaves about 10 mV after 12 ns; it stays the fallback if B5 or B6 come out worse than estimated.
+The change is not built yet (signoff/pending, ota_input_cm).
