@@ -132,6 +132,18 @@ V_O = 0.8 V from 4.56 to 0.88 mV, and widening the tie alone took it to 2.14 mV.
 to 1.05 mV remains at every corner, about the same at -20 C and 85 C, and growing with x at ss_cold 85 C (0.74 mV
 at V_O = 1.0 V, 1.15 mV at 1.1875 V). Its cause is not found yet (row full_scale_residue, pending).
 
+**The full-scale first residue read 0.5 to 1.26 mV high (settle, every corner).** Probing the summing nodes at each
+edge showed that the top plates' differential charge is right until the P-to-N tie opens. The tie then leaves
+1.15 mV of C1 charge at tt and -20 C and about 1.6 at ss_cold and 85 C at full scale, against 0.05 at dark. Its pMOS
+opens last, while the C1 bottom plates still hang on their input gates. At full scale C1P sits on the V_O gate's
+pMOS and C1N on a 2u nMOS at VREFA, so C1N moves 30 mV against 20 mV and the tie, not yet off, carries the
+difference across. Auto-zero opening, the series switches and C_AZ injection add 0.1 to 0.15 at most, and the
+finite gain about 0.1 mV. C1N's VREFA switch at 3.2u left 0.05 to 0.55 mV and 4u overcorrected tt and ff_hot, but
+every width shifts all corners alike, and the stiffer C1N side doubled the gain-two residue error at 0.8 V, so the
+switch stays 2u (signoff/pending). The settle bench's 1 Gohm hints from the OTA inputs to the outputs carry about
+0.3 mV onto C2 in its 200 ns amplifying clock, with the residue's sign, so the bench reads the full-scale error
+about 0.3 mV low.
+
 **Twice the input-pair current did not lower the OTA's amplification noise (noise).** The term went from 338 to
 354 uV, because the sampled noise goes as n_f kT / (beta C) and not with gm, and the wider pair lowered beta. A
 150 fF differential load across the outputs brought it to 253 uV, and widening the C2 flip-around switches from
