@@ -436,7 +436,7 @@ one moved fpn's dark output by 0.15 LSB for 10% less CPU, and a 2 ns cap stopped
 small 12 ns into its first pixel conversion. Three quarters of fpn's points are steps under 0.1 ns in the 6 ns after
 each rising clock edge, where the cap does not act. ngspice lowers trtol from 7 to 1 for the whole circuit when it
 holds an XSPICE device; setting it back to 7 cut 43 to 46% of the CPU time but moved the fpn radix from 1.9938 to
-1.9956 and three channel codes by 1 LSB. The benches keep the 0.5 ns cap and trtol at 1.
+1.9956 and three channel codes by 1 LSB. A reference run of the nominal fpn sample at reltol = 1e-4 (trtol 1, 930 s against 472 s) gave radix 1.9938 and an output of 28.386 LSB, the same as the bench at 1e-3 (1.9938, 28.385), so it is trtol 7 that is off. The benches keep the 0.5 ns cap and trtol at 1.
 
 **Four idle clocks unsettled the fpn calibration pair (fpn, tt, nominal).** With 4 idle clocks in place of 8 the pair
 solved to 1.99631 against 1.9938 and the dark output moved by 1.1 LSB. The OTA input common mode sits about 100 mV
