@@ -100,8 +100,12 @@ and the controller's flow.
 One simulated microsecond of the whole column (about 600 transistors, more with the extracted OTA, and the
 co-simulated controller) takes 80 to 130 s of one core with ngspice 45 at reltol = 1e-3 while the other cores are
 busy, so the 17.75 us channel bench runs for about half an hour at each corner. Most of a whole sign-off run is the
-30 fpn samples (4.56 us each) and the three channel runs. The planted circuit fault sits on the converter bench,
-about 5 minutes a corner, and the layout fault on the OTA's LVS, a few seconds.
+30 fpn samples (4.56 us each) and the three channel runs. The channel bench solves with KLU, which takes a third
+of the default solver's factor time for the same time points (23.5 against 26.2 CPU minutes at tt, every code the
+same). Most of the time goes into the few picosecond-scale steps after each clock edge, so a run's cost follows the
+number of clocks it simulates; coarser time steps and a looser truncation tolerance moved the figures (design
+notes). The planted circuit fault sits on the converter bench, about 5 minutes a corner, and the layout fault on the
+OTA's LVS, a few seconds.
 
 ## Using it
 
