@@ -102,7 +102,7 @@ co-simulated controller) takes 80 to 130 s of one core with ngspice 45 at reltol
 busy, so the 17.75 us channel bench runs for about half an hour at each corner. Most of a whole sign-off run is the
 30 fpn samples (4.56 us each) and the three channel runs. The channel bench solves with KLU, which takes a third
 of the default solver's factor time for the same time points (23.5 against 26.2 CPU minutes at tt, every code the
-same). Most of the time goes into the few picosecond-scale steps after each clock edge, so a run's cost follows the
+same). Three quarters of the time points are steps of 10 to 100 ps in the 6 ns after each rising clock edge, so a run's cost follows the
 number of clocks it simulates; coarser time steps and a looser truncation tolerance moved the figures (design
 notes). The planted circuit fault sits on the converter bench, about 5 minutes a corner, and the layout fault on the
 OTA's LVS, a few seconds.
