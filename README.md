@@ -85,8 +85,7 @@ Run time of each bench in that run, all benches sharing 8 cores:
 In that run every bench simulated the residue OTA extracted from its layout (build/layout/ota.gds) and every other
 block from its schematic; signoff's netlist column, which says "schematic" above, names the least drawn level. The
 mdac's own layout passes signoff/mdac.toml but is not simulated in the column yet (signoff/pending, mdac-layout).
-The run had the machine's 8 cores to itself; with other work on the machine the same run took 73 minutes before
-the channel bench moved to KLU.
+No other simulation ran on the machine's 8 cores during that run.
 
 After calibration the column converts its four pixel levels within 2.5 LSB of the ideal codes at tt and within
 1.3 LSB of their end-point line at every corner, converts the dark pixel after an overexposed one within 1.1 LSB
