@@ -89,10 +89,14 @@ TRACKS = """
     vss
     b2n
     vss
+
+
     outp
-    vss
+
+
     outn
-    vss
+
+
     vrp
     vrn xg_svo_0
     vcm
@@ -142,14 +146,14 @@ TRACKS = """
 # rail up to the shield tracks.
 PLACEMENT = """
     vss_strap
-    xs_b1p_rstn xs_b1p_rstp xs_b1p_von xs_b1p_vop xs_b1p_cal xs_b1p_outn xs_b1p_outp xs_b1p_vrp xs_b1p_vrn
+    xs_b1p_rstn xs_b1p_rstp xs_b1p_von xs_b1p_vop xs_b1p_cal xs_b1p_vrp xs_b1p_vrn
     xs_b1p_vcmn xs_b1p_vcmp xs_b2p_vcmn xs_b2p_vcmp xs_b2p_rstn xs_b2p_rstp xs_b2p_von xs_b2p_vop
-    xs_b2p_outn xs_b2p_outp
+    xs_b1p_outn xs_b1p_outp xs_b2p_outn xs_b2p_outp
     xs_azpn xs_azpp xs_az_innn xs_az_innp xs_t1p_rstn xs_t1p_rstp xs_t1pn xs_t1pp xs_serpn xs_serpp
-    xs_xsn xs_xsp xs_tien xs_tiep xs_b2sn xs_b2sp xs_outsn xs_outsp
+    xs_xsn xs_outsp xs_outsn xs_xsp xs_tien xs_tiep xs_b2sn xs_b2sp
     xs_sernn xs_sernp xs_t1nn xs_t1np xs_t1n_rstn xs_t1n_rstp xs_az_inpn xs_az_inpp xs_aznn xs_aznp
-    xs_b2n_outn xs_b2n_outp xs_b2n_ra xs_b2n_rstn xs_b2n_rstp xs_b2n_vcmn xs_b2n_vcmp
-    xs_b1n_vcmn xs_b1n_vcmp xs_b1n_vrp xs_b1n_vrn xs_b1n_outn xs_b1n_outp xs_b1n_ra xs_b1n_rstn xs_b1n_rstp
+    xs_b2n_outn xs_b2n_outp xs_b1n_outn xs_b1n_outp xs_b2n_ra xs_b2n_rstn xs_b2n_rstp xs_b2n_vcmn xs_b2n_vcmp
+    xs_b1n_vcmn xs_b1n_vcmp xs_b1n_vrp xs_b1n_vrn xs_b1n_ra xs_b1n_rstn xs_b1n_rstp
     xi_rstp xi_rstn xi_azp xi_azn xi_azlp xi_azln xi_serp xi_sern xi_tiep xi_tien xi_phxp xi_phxn
     xi_phsp xi_phsn xi_t1xp xi_t1xn xg_azip0 xg_azip1 xg_azin0 xg_azin1 xi_azip xi_azin
     xi_svp xi_svn xi_egp xi_egn xg_svop0 xg_svop1 xg_svon0 xg_svon1 xi_svop xi_svon
@@ -186,7 +190,12 @@ PLATES = {"b1p", "b1n", "b2p", "b2n", "outp", "outn"}
 # the residue). Their first strap steps one column out on Metal3 and a vss strap runs between the two down to
 # the higher track. The output short and the C1 output switches get the same, as their straps loaded each
 # output with about 13 fF to the other output and to the C1 plate.
-SPLIT = re.compile(r"xs_(az_in|outsp|b1p_outp|b1n_outp)")
+SPLIT = re.compile(r"xs_az_in")
+
+# The output straps of the upper row run the height of the track field, and a neighbour at the next column
+# loads them with about 0.2 fF/um, a vss shield as much as a signal. Their first strap steps two columns out
+# with empty columns on both sides, and an output on the last strip gets an empty column before the gate.
+OUTPUTS = {"outp", "outn"}
 
 PITCH = 0.51        # contact columns of a device, and so of its straps
 TRACK_PITCH = 0.5
@@ -211,14 +220,23 @@ class Row:
         rect(cell, layer, x1, self.y(y1), x2, self.y(y2))
 
 
-def draw_device(cell, row, x, model, nets, params, shielded=False, split=False):
-    """Places one MOS at x and returns its terminals as (net, x, local y, strap x), its width, its gate shield
-    columns and its split shield column."""
+def columns(fingers, shielded=False, split=False, lead=False, trail=False):
+    """Column plan of one device: strips start at column before, the gate sits at column gate, width in
+    columns."""
+    spare = 1 if shielded else 0
+    before = 3 if lead else spare + (1 if split else 0)
+    gate = before + fingers + 1 + spare + (1 if trail else 0)
+    return before, gate, gate + 1 + spare
+
+
+def draw_device(cell, row, x, model, nets, params, shielded=False, split=False, lead=False, trail=False):
+    """Places one MOS at x and returns its terminals as (net, x, local y, strap x), its gate shield columns and
+    its split shield column."""
     layout = cell.layout()
     width, fingers = micron(params["w"]), int(params.get("ng", 1))
-    spare = 1 if shielded else 0
+    before, gate_column, _ = columns(fingers, shielded, split, lead, trail)
     start = x
-    x += PITCH * (spare + (1 if split else 0))
+    x += PITCH * before
     device = pcell(layout, "nmos" if "nmos" in model else "pmos", w=params["w"], l=params["l"], ng=fingers)
     mirror = db.DTrans.R0 if row.sign > 0 else db.DTrans.M0
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(mirror, x, row.base)))
@@ -227,8 +245,10 @@ def draw_device(cell, row, x, model, nets, params, shielded=False, split=False):
 
     # gate bar and contact beyond the drain side, one column past the last strip, or two with a shield
     # column on each side of the gate strap and one before the first strip
-    gate_x = x + 0.15 + PITCH * (fingers + 1 + spare)
-    shields = [start + 0.15, gate_x - PITCH, gate_x + PITCH] if shielded else []
+    gate_x = start + 0.15 + PITCH * gate_column
+    shields = [gate_x - PITCH, gate_x + PITCH] if shielded else []
+    if shielded and not lead:
+        shields.append(start + 0.15)
     for index in range(fingers):
         row.rect(cell, "GatPoly", x + 0.34 + PITCH * index, finger + 0.1, x + 0.47 + PITCH * index, finger + 0.3)
     row.rect(cell, "GatPoly", x + 0.34, finger + 0.25, gate_x + 0.15, finger + 0.55)
@@ -236,6 +256,7 @@ def draw_device(cell, row, x, model, nets, params, shielded=False, split=False):
     row.rect(cell, "Metal1", gate_x - 0.15, finger + 0.23, gate_x + 0.15, finger + 0.57)
     terminals = [(gate, gate_x, finger + 0.40, gate_x)]
 
+    step = 2 if lead else 1 if split else 0
     for index in range(fingers + 1):
         strip = x + 0.15 + PITCH * index
         net = source if index % 2 == 0 else drain
@@ -244,9 +265,9 @@ def draw_device(cell, row, x, model, nets, params, shielded=False, split=False):
         else:
             # pad stretched past a short strip to the least Metal1 area
             row.rect(cell, "Metal1", strip - 0.145, finger - 0.4, strip + 0.145, finger)
-            terminals.append((net, strip, finger - 0.145, strip - PITCH if split and index == 0 else strip))
+            terminals.append((net, strip, finger - 0.145, strip - PITCH * step if index == 0 else strip))
     split_shield = (x + 0.15, finger - 0.145) if split else None
-    return terminals, PITCH * (fingers + 2 + 3 * spare + (1 if split else 0)), shields, split_shield
+    return terminals, shields, split_shield
 
 
 def draw_mdac(layout):
@@ -278,7 +299,7 @@ def draw_mdac(layout):
         return track_y[track_index[net][-1]]
 
     # capacitor columns: auto-zero halves outside, the unit array between them
-    az_left = 0.0
+    az_left = 2.0
     array_x = az_left + AZ_UNIT + 10.0
     az_right = array_x + 4 * ARRAY_PITCH - GAP + 10.0
     az_y = [array_y - 2.9, array_y - 2.9 + AZ_UNIT + GAP]
@@ -404,7 +425,9 @@ def draw_mdac(layout):
         island = summing and "nmos" in model
         shielded = not summing and bool(PLATES & {nets[0], nets[2]})
         split = bool(SPLIT.match(name))
-        width = PITCH * (fingers + 2 + (3 if shielded else 0) + (1 if split else 0)) + (2.1 if island else 0.0)
+        lead = side == "upper" and not summing and nets[2] in OUTPUTS
+        trail = (nets[2] if fingers % 2 == 0 else nets[0]) in OUTPUTS
+        width = PITCH * columns(fingers, shielded, split, lead, trail)[2] + (2.1 if island else 0.0)
         # the rows keep abreast, so a gate's nMOS and pMOS share their tracks' span
         x = max(cursor[side], cursor["lower" if side == "upper" else "upper"] - 2.0)
         while side == "upper" and any(x < high and x + width > low for low, high in windows):
@@ -419,7 +442,7 @@ def draw_mdac(layout):
             top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(x + 0.4, prow.y(p_height))))
             wells_out.append(db.DBox(x + 0.1, prow.y(p_height + 0.7), x + width - 0.5, prow.y(p_height - max(finger, 0.78) - 0.4)))
             x += 1.6
-        found, _, shields, split_shield = draw_device(top, row, x, model, nets, params, shielded, split)
+        found, shields, split_shield = draw_device(top, row, x, model, nets, params, shielded, split, lead, trail)
         terminals += [(row, net, tx, ty, sx) for net, tx, ty, sx in found]
         gate_shields += [(row, sx, finger - 0.4, nets[1]) for sx in shields]
         if split_shield:
