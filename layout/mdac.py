@@ -70,10 +70,12 @@ def micron(value):
 
 # Tracks of the field from the bottom up, each line one track shared by nets that never overlap on it.
 # A signal and its complement never share a boundary, so their edges never load each other twice.
-# The plate and output tracks sit at the bottom, each between vss tracks, so the nMOS straps to them stay
-# short, and the pMOS gates of the plate switches sit at the top, so their straps stay short too.
-# Summing nodes sit on the highest tracks, next to the lanes from the plates, each between two vss tracks
-# and under a vss Metal5 plate. The auto-zero plates azp and azn join the summing nodes in every amplifying
+# The plate and output tracks sit at the bottom, so the nMOS straps to them stay short, and the pMOS gates
+# of the plate switches sit at the top, so their straps stay short too. A blank track separates each plate
+# track from its vss neighbours, and two separate the outputs from everything else, because at 0.5 um
+# pitch the vss tracks alone gave the C2 plates about 25 fF and the outputs about 40 fF.
+# Summing nodes sit on the highest tracks, next to the lanes from the plates, each between two vss tracks.
+# The auto-zero plates azp and azn join the summing nodes in every amplifying
 # clock, so a control track beside them would kick the residue at each edge. The P and N nets alternate
 # down from the top (t1p, t1n, xn, xp, azp, azn, ota_inp, ota_inn), so both sides' straps have the same
 # total length beside the switch gates.
@@ -81,13 +83,21 @@ SHIELDED = ["vss", "ota_inn", "vss", "ota_inp", "vss", "azn", "vss", "azp", "vss
             "t1n", "vss", "t1p", "vss"]
 TRACKS = """
     vss
+
     b1p
+
     vss
+
     b1n
+
     vss
+
     b2p
+
     vss
+
     b2n
+
     vss
 
 
@@ -143,7 +153,8 @@ TRACKS = """
 """.strip().splitlines() + SHIELDED
 
 # Left to right; nMOS go in the lower row and pMOS in the upper one, vss_strap is a strap from the lower
-# rail up to the shield tracks.
+# rail up to the shield tracks. Each side's output switches sit together next to the summing switches, and
+# the output short just past the middle lanes, to keep the output tracks short.
 PLACEMENT = """
     vss_strap
     xs_b1p_rstn xs_b1p_rstp xs_b1p_von xs_b1p_vop xs_b1p_cal xs_b1p_vrp xs_b1p_vrn
@@ -187,14 +198,14 @@ PLATES = {"b1p", "b1n", "b2p", "b2n", "outp", "outn"}
 
 # The inner auto-zero switches have the OTA input and the output on neighbouring strips. C_AZ passes the
 # charge of any coupling between those straps on to the summing node, so it adds to C2 (8 fF took 3.6% off
-# the residue). Their first strap steps one column out on Metal3 and a vss strap runs between the two down to
-# the higher track. The output short and the C1 output switches get the same, as their straps loaded each
-# output with about 13 fF to the other output and to the C1 plate.
+# the residue). Their first strap steps out on Metal3 and a vss strap runs between the two down to the
+# higher track.
 SPLIT = re.compile(r"xs_az_in")
 
-# The output straps of the upper row run the height of the track field, and a neighbour at the next column
-# loads them with about 0.2 fF/um, a vss shield as much as a signal. Their first strap steps two columns out
-# with empty columns on both sides, and an output on the last strip gets an empty column before the gate.
+# The output straps of the upper row run the height of the track field, and a neighbour in the next column
+# loads them with about 0.2 fF/um, a vss shield as much as a signal. So an output on the first strip steps
+# two columns out on Metal3 with an empty column on each side and no shield, and an output on the last strip
+# gets an empty column before the gate shield.
 OUTPUTS = {"outp", "outn"}
 
 PITCH = 0.51        # contact columns of a device, and so of its straps
@@ -298,7 +309,8 @@ def draw_mdac(layout):
         spans.setdefault(net, []).append(x)
         return track_y[track_index[net][-1]]
 
-    # capacitor columns: auto-zero halves outside, the unit array between them
+    # capacitor columns: auto-zero halves outside, the unit array between them, 2 um in so that the
+    # wider output switches of the P side still fit before the first lanes
     az_left = 2.0
     array_x = az_left + AZ_UNIT + 10.0
     az_right = array_x + 4 * ARRAY_PITCH - GAP + 10.0
@@ -525,20 +537,6 @@ def draw_mdac(layout):
             if net in ports:
                 label(top, 3, low, track_y[index], net)
 
-    # vss plate over the shielded tracks and the lanes, tied down to the tracks where Metal4 leaves room
-    summing = [x for net in set(SHIELDED) - {"vss"} for x in spans[net]]
-    low, high = min(summing) - 2.0, max(summing) + 2.0
-    rect(top, "Metal5", low, track_y[shield_low] - 0.4, high, track_y[-1] + 0.4)
-    for window_low, window_high in windows:
-        rect(top, "Metal5", window_low + 0.4, track_y[-1], window_high - 0.4, array_y - 4.0)
-    metal4 = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Metal4"]))).merged()
-    for y in shield_tracks[-len([net for net in SHIELDED if net == "vss"]):]:
-        x = low + 1.0
-        while x < high - 1.0:
-            keep_out = db.Region(db.DBox(x - 0.5, y - 0.5, x + 0.5, y + 0.5).to_itype(layout.dbu))
-            if (keep_out & metal4).is_empty():
-                via(top, x, y, 3, 5, track=3)
-                x += 3.0
-            else:
-                x += 0.25
+    # A vss plate on Metal5 over the summing tracks and lanes put about 20 fF on each side's summing nodes
+    # and 9 fF on each OTA input, and nothing in the block runs above it, so the field has none.
     return top
