@@ -80,9 +80,9 @@ xwire_ib_ota ib_ota 0 cparasitic c=10f
 
 * The run opens in an amplifying clock, where the summing nodes, the OTA inputs and the CMFB control
 * node see only capacitors. With hints = 1, 1 G resistors give them the operating point of a conversion.
-* The transient runs with hints = 0 and holds those nodes at that point through .ic, so they float
-* in the run. Left in, the hints from the OTA inputs to the outputs put about 0.3 mV of the residue's
-* sign onto C2 in the 200 ns clock.
+* The transient runs with hints = 0 and holds those nodes and the OTA outputs at that point through .ic,
+* so nothing but the circuit acts on them in the run. Left in, the hints from the OTA inputs to the outputs
+* put about 0.3 mV of the residue's sign onto C2 in the 200 ns clock.
 .if (hints == 1)
 rxp xmdac.xp vcm 1g
 rxn xmdac.xn vcm 1g
@@ -96,13 +96,16 @@ rcm cmset xota.cmctl 1g
 x1 vin_s eg_s clk_s amp_s first_s low_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vddhv op on ip in pha copy
 
 * start of the floating nodes
-* Each value is split into whole millivolts and a remainder in microvolts, because the control
-* language passes only six digits and the open OTA at the operating point amplifies the rest.
+* Each value is split into whole millivolts and a remainder in microvolts, because the control language
+* passes only six digits. The outputs are held too: with cmctl held alone, 25 uV on it moved their common
+* mode by 130 mV (ff_hot, 85 C).
 .param hints=1
-+ coarse1=0.6 fine1=0 coarse2=0.6 fine2=0 coarse3=0.6 fine3=0 coarse4=0.6 fine4=0 coarse5=0.4 fine5=0
++ coarse1=0.6 fine1=0 coarse2=0.6 fine2=0 coarse3=0.6 fine3=0 coarse4=0.6 fine4=0
++ coarse5=0.4 fine5=0 coarse6=0.6 fine6=0 coarse7=0.6 fine7=0
 .if (hints == 0)
 .ic v(x1.xmdac.xp)={coarse1 + fine1 * 1e-6} v(x1.xmdac.xn)={coarse2 + fine2 * 1e-6}
 + v(in)={coarse3 + fine3 * 1e-6} v(ip)={coarse4 + fine4 * 1e-6} v(x1.xota.cmctl)={coarse5 + fine5 * 1e-6}
++ v(op)={coarse6 + fine6 * 1e-6} v(on)={coarse7 + fine7 * 1e-6}
 .endif
 
 * Without a path to ground on the capacitor-only nodes the operating point fails at some corners.
@@ -129,7 +132,7 @@ set errmax = 0
 set cmdev = 0
 set cmworst = 0
 set fs_err = 0
-set floating = ( x1.xmdac.xp x1.xmdac.xn in ip x1.xota.cmctl )
+set floating = ( x1.xmdac.xp x1.xmdac.xn in ip x1.xota.cmctl op on )
 
 foreach k 1 2 3 4
   alterparam vin_level = $levels[$k]
@@ -139,7 +142,7 @@ foreach k 1 2 3 4
   alterparam hints = 1
   reset
   op
-  foreach j 1 2 3 4 5
+  foreach j 1 2 3 4 5 6 7
     let start = v($floating[$j])
     let coarse = floor(start * 1000) / 1000
     let fine = (start - coarse) * 1e6
