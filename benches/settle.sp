@@ -82,7 +82,7 @@ xwire_ib_ota ib_ota 0 cparasitic c=10f
 * node see only capacitors. With hints = 1, 1 G resistors give them the operating point of a conversion.
 * The transient runs with hints = 0 and holds those nodes and the OTA outputs at that point through .ic,
 * so nothing but the circuit acts on them in the run. Left in, the hints from the OTA inputs to the outputs
-* put about 0.3 mV of the residue's sign onto C2 in the 200 ns clock.
+* took 0.31 to 0.40 mV off every residue in the 200 ns clock.
 .if (hints == 1)
 rxp xmdac.xp vcm 1g
 rxn xmdac.xn vcm 1g
@@ -96,9 +96,9 @@ rcm cmset xota.cmctl 1g
 x1 vin_s eg_s clk_s amp_s first_s low_s vrp_s vrn_s vcm_s vra_s vcal_s vdd vddhv op on ip in pha copy
 
 * start of the floating nodes
-* Each value is split into whole millivolts and a remainder in microvolts, because the control language
-* passes only six digits. The outputs are held too: with cmctl held alone, 25 uV on it moved their common
-* mode by 130 mV (ff_hot, 85 C).
+* Each value is split into whole millivolts and a remainder in microvolts, so it keeps its digits at
+* ngspice's default of six. The outputs are held too: with cmctl held alone, 25 uV on it moved their
+* common mode by 130 mV (ff_hot, 85 C).
 .param hints=1
 + coarse1=0.6 fine1=0 coarse2=0.6 fine2=0 coarse3=0.6 fine3=0 coarse4=0.6 fine4=0
 + coarse5=0.4 fine5=0 coarse6=0.6 fine6=0 coarse7=0.6 fine7=0
