@@ -141,8 +141,19 @@ difference across. Auto-zero opening, the series switches and C_AZ injection add
 finite gain about 0.1 mV. C1N's VREFA switch at 3.2u left 0.05 to 0.55 mV and 4u overcorrected tt and ff_hot, but
 every width shifts all corners alike, and the stiffer C1N side doubled the gain-two residue error at 0.8 V, so the
 switch stays 2u (signoff/pending). The settle bench's 1 Gohm hints from the OTA inputs to the outputs carry about
-0.3 mV onto C2 in its 200 ns amplifying clock, with the residue's sign, so the bench reads the full-scale error
-about 0.3 mV low.
+0.3 mV onto C2 in its 200 ns amplifying clock, with the residue's sign, so the bench read the full-scale error
+about 0.3 mV low (next note).
+
+**The settle bench's operating-point hints acted on the run (settle, every corner).** The 1 Gohm hints from the OTA
+inputs to the outputs carried the residue onto C2 through the 200 ns amplifying clock, so every residue came out
+0.31 to 0.40 mV small and full_scale_residue read that much low. The settling time was off by up to 4 ns too,
+because the drift moved the final value (at ss_cold 85 C the gain-two case read 25.0 ns against 29.1 ns), and the
+CMFB hint held the OTA input common mode 15 mV higher at ff_hot -20 C. The hints now give only a first operating
+point: each case runs op with them, then the transient runs with them removed and .ic holding the floating nodes
+and the OTA outputs at those values. Holding only the floating nodes left the output common mode open, following
+cmctl with a gain of several thousand (0.57 against 0.44 V from 25 uV of cmctl at ff_hot 85 C). With the outputs
+held too the operating point matches the hinted one to about 1 uV. Full-scale errors now read 1.15, 1.57 and
+0.89 mV (tt, ss_cold, ff_hot) and settling 29.9, 36.9 and 25.4 ns.
 
 **Twice the input-pair current did not lower the OTA's amplification noise (noise).** The term went from 338 to
 354 uV, because the sampled noise goes as n_f kT / (beta C) and not with gm, and the wider pair lowered beta. A
@@ -263,6 +274,17 @@ extracted mdac).** The schematic gives +0.5 mV. Dropping every control-net coupl
 their N partners brings it to +0.1 mV. The offset is spread over several gate straps (ser and ser_b 1.0 mV, the
 auto-zero gates 0.65 mV, rst and rst_b 0.14 mV, t1x none), each pair coupling unequally to the P and N nodes (ser
 less ser_b is +0.69 fF on P and +0.48 fF on N). It is not fixed yet.
+
+**Halving the output load did not speed up settling (settle, ss_cold, -20 C, extracted mdac).** The fourth pass
+stepped the output straps two columns out with empty columns either side, dropped the split shields on the output
+short and the C1 output switches, gave the output tracks two blank tracks each side and grouped each side's output
+switches. outp and outn fell from 136 and 111 fF to 64 and 62 fF, but settling went only from 53.5 to 52.1 ns.
+Dropping extracted capacitances group by group from a copy of the netlist gave 52.1 ns with all, 51.6 ns without
+the outputs', 47.9 ns without the plates', 46.2 ns without the summing nodes' and OTA inputs', and 27.8 ns with
+none. Settling is set by the load to ground on the summing nodes and plates, and every extra micrometre of track
+field height adds about 1.4 fF to each side's summing nodes. The Metal5 vss plate over the summing tracks put about
+20 fF on each side's summing nodes and was removed (settling 51.5 ns, convert at tt 14.2 LSB). A lower field with
+fewer vss lanes is the next step; the column keeps the mdac schematic.
 
 **Rewriting the bridge switches with the N side at the pMOS drain made the code error worse (convert, tt, extracted
 mdac).** The error rose from 15.9 to 25.9 LSB. A device's gate strap lies beside its drain strap, so with both
