@@ -460,4 +460,4 @@ The reviewer also weighed two simpler options. Following the plan as written (au
 clock) adds 12 ns of recharge and takes the recovery from about a fifth to a quarter a conversion, which is no fix.
 Tying the outputs to VCM during rst with the inner switches closed needs as many switches and puts nothing on the
 OTA inputs, but leaves about 10 mV after 12 ns; it stays the fallback if B5 or B6 come out worse than estimated.
-The change is not built yet (signoff/pending, ota_input_cm).
+The change was then built on an overload bench and not adopted: B1 held (the outer plates within 2 mV of VCM at the end of rst), and B2 showed that the CMFB's own memory, not the floating inputs, holds the common mode off after an overload (design notes; signoff/pending, ota_input_cm).

@@ -319,6 +319,17 @@ the way in one clock (0.514, then 0.532 V at the following conversion). The row 
 change that follows from this is a tie of the OTA inputs to VCM during rst, so that every auto-zero starts from VCM;
 it adds switches on the OTA inputs and is reviewed before it is designed.
 
+**Tying the OTA inputs to VCM in rst did not restore their common mode after a clamped V_O (overload bench, extracted
+OTA, schematic mdac).** The bench converts a dark pixel, one with V_O at vdd + 0.1 V, then dark and mid-scale ones.
+A 24u/24u gate from each OTA input to vcm, driven from rst through local inverters (3.75 ns on 3.4 pF at ss,
+-20 C, 1.14 V), held the inputs within 0.3 mV of VCM at the end of rst, yet the OTA input common mode in the next
+conversion read 134, 51 and 249 mV from VCM (tt, ss_cold, ff_hot) against 139, 36 and 268 mV without it. The traces
+answer the review's B2: the switched-capacitor CMFB remembers the overload. The clipped conversion leaves cmctl 25 to
+55 mV above its balance (0.298 against 0.271 V at tt), so the shorted outputs fall to 0.03 to 0.18 V in rst, and
+through the auto-zero the outputs and the inputs tied to them drift to 0.51 V (tt) and 0.39 V (ff_hot). The tie is
+not adopted (its branch also found no operating point for settle at tt and -20 C, not analysed). A reset of cmctl
+to the replica level during rst, inside the drawn OTA, is the next attempt.
+
 ## Converter timing
 
 **The first channel run rejected its calibration (channel, tt).** With d1 forced to 0 the tail read
