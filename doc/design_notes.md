@@ -152,7 +152,10 @@ CMFB hint held the OTA input common mode 15 mV higher at ff_hot -20 C. The hints
 point: each case runs op with them, then the transient runs with them removed and .ic holding the floating nodes
 and the OTA outputs at those values. Holding only the floating nodes left the output common mode open, following
 cmctl with a gain of several thousand (0.57 against 0.44 V from 25 uV of cmctl at ff_hot 85 C). With the outputs
-held too the operating point matches the hinted one to about 1 uV. Full-scale errors now read 1.15, 1.57 and
+held too the operating point matches the hinted one to about 1 uV. Each start value goes to .ic as whole millivolts plus a
+remainder in microvolts. Passing it as one value instead, under signoff's numdgt = 10, moved the OTA input common
+mode at ss_cold 85 C from 43.0 to 52.0 mV from VCM and settling at ff_hot -20 C from 25.38 to 25.79 ns, so the
+split stays. Full-scale errors now read 1.15, 1.57 and
 0.89 mV (tt, ss_cold, ff_hot) and settling 29.9, 36.9 and 25.4 ns.
 
 **Twice the input-pair current did not lower the OTA's amplification noise (noise).** The term went from 338 to
