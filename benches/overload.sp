@@ -6,7 +6,7 @@ vvo_source vo_s 0 pwl(0 {vdd+0.1} 1.4u {vdd+0.1} 1.41u 0.4125 2.4u 0.4125 2.41u 
 .include converter_fixture.sp
 
 .save clk amp first sel_vcal force_en force_d d_hi d_lo vo vrefa outp outn ota_inp ota_inn xota.cmctl xota.vbref xota.srcp xota.gnp
-.tran 0.5n 3.9u
+.tran 0.5n 4.0u
 
 .control
 set num_threads=1
