@@ -240,7 +240,7 @@ def draw_ota(layout):
         (4, 1, 1, "vbt", "vss", "lsn"),             # xb_sfbn
         (8, 1, 1, "vbt", "vss", "gbn"),             # xb_csbn
     ]
-    sinks = [(2, 0.5, 1, "vbref", "vss", "vbref")]  # xm_rep
+    sinks = [(3, 0.5, 1, "vbref", "vss", "vbref")]  # xm_rep
     for index in range(3):                          # xm9 and xm10 in thirds, interleaved
         sinks.append((2.5, 0.5, 1, "cmctl", "vss", "srcp"))
         sinks.append((2.5, 0.5, 1, "cmctl", "vss", "srcn"))
