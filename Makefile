@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIG := signoff/igula.toml
 CORNER ?= tt
 
-.PHONY: all rtl layout layout-png test pytest signoff channel sim crossings clean
+.PHONY: all rtl layout layout-png test pytest signoff channel sim overload crossings clean
 
 all: rtl
 
@@ -59,6 +59,10 @@ channel: rtl
 
 sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the converter's recovery after an overexposed pixel, outside CI
+overload: rtl
+	signoff sim benches/overload.toml overload --corner $(CORNER)
 
 # each block's shortest bench once at every crossing corner, outside CI; benches run side by side
 CROSSING_BENCHES := startup cds_loop cds_step settle loop convert comparator phases shifter
