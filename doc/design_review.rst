@@ -461,3 +461,40 @@ clock) adds 12 ns of recharge and takes the recovery from about a fifth to a qua
 Tying the outputs to VCM during rst with the inner switches closed needs as many switches and puts nothing on the
 OTA inputs, but leaves about 10 mV after 12 ns; it stays the fallback if B5 or B6 come out worse than estimated.
 The change was then built on an overload bench and not adopted: B1 held (the outer plates within 2 mV of VCM at the end of rst), and B2 showed that the CMFB's own memory, not the floating inputs, holds the common mode off after an overload (design notes; signoff/pending, ota_input_cm).
+
+Two further changes for the same row were reviewed the same way and neither was built. Their full tables were not
+kept, so only the findings that decided them are given here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Resetting cmctl to the replica gate (vbref) and the OTA outputs to VCM during rst starts every CMFB cycle
+       from the replica's level. Any difference between the replica and the sinks it stands for returns at the
+       output common mode multiplied by about 1 + Cg/2Cc plus the loop's own term, about 15 with the 30u/2u
+       sinks, so a few millivolts of replica error undo the reset.
+     - blocking
+     - Not built. The sinks were shortened instead (7.5u/0.5u), which takes Cg/2Cc from about 15 to about 1.
+     - signoff/pending, ota_input_cm (attempt 2)
+   * - E3
+     - The order in which the cmctl and output resets release sets the charge left on cmctl, and the plan has
+       no phase that orders them.
+     - blocking
+     - Not built. A reset of cmctl would need its own release edge ahead of az falling.
+     - signoff/pending, ota_input_cm (attempt 2)
+   * - D1
+     - Diode-connecting the sinks during rst, with the outputs tied to VCM, does not set the sinks' balance. The
+       cascode boosters hold the source nodes (srcp, srcn) at their set point through rst, so the diode tie
+       absorbs the difference as current instead of bringing cmctl to the sinks' balance.
+     - blocking
+     - Rejected. The reviewer's simpler option, sinks short enough that their gate charge is about that of the
+       CMFB capacitors, was built.
+     - overload bench (`make overload`), design notes; signoff/pending, ota_input_cm (attempt 3)
+
+With the shorter sinks the multiplier of E1 is near 1, so a reset of cmctl could be reviewed again on that basis.

@@ -333,6 +333,31 @@ through the auto-zero the outputs and the inputs tied to them drift to 0.51 V (t
 not adopted (its branch also found no operating point for settle at tt and -20 C, not analysed). A reset of cmctl
 to the replica level during rst, inside the drawn OTA, is the next attempt.
 
+**The CMFB's memory of an overload came from the sinks' gate, not from its capacitors.** With the outputs clipped,
+the switched-capacitor CMFB drives cmctl to hold the clipped common mode, and the charge it leaves is shared
+between Cc and the gate of the current sinks xm9 and xm10. Worked out from the charge balance, the output common
+mode after the clip is off by about (1 + Cg/2Cc) times the difference between the clipped and the normal output
+common mode, where Cg is the sinks' gate capacitance. The sinks were 30u/2u, about 1.2 pF of gate, so Cg/2Cc was
+near 15 and the overload bench read 70, 49 and 212 mV of OTA input common mode in the conversion after a clamped
+V_O (tt, ss_cold, ff_hot; extracted OTA, schematic mdac). Two resets of cmctl in rst were reviewed and not built
+(doc/design_review.rst): a tie of cmctl to the replica gate multiplies any replica error by the same factor, and
+diode-connected sinks fight the cascode boosters. The sinks became 7.5u/0.5u at the same current, with about a
+sixteenth of the gate, so Cg/2Cc is near 1. The replica first went to 2u/0.5u, which left the output common mode
+37 to 45 mV below VCM at tt because DIBL at the short length is not the same at the replica's drain voltage,
+and 3u/0.5u puts it within 10 to 17 mV at tt, 25 mV at ss_cold and 21 to 33 mV at ff_hot. The overload bench
+then reads 17, 27 and 88 mV after the clamp (`make overload CORNER=...` on the branch's last commit), and
+signoff/ota.toml passes (DC gain at least 74.9 dB, at ff_hot). The noise at ff_hot reads 392.8 uV against 400.
+The remaining 88 mV at ff_hot is the clipped common mode near vdd/2 against the normal one, and a reset of cmctl
+is now no longer multiplied by 15, so the first of the two reviewed resets can be reconsidered.
+At ss_cold the shorter sinks cost something elsewhere. The output common mode in range sits higher (the OTA input
+common mode reads 38 to 43 mV above VCM on a copy of the overload bench with a dark pixel in place of the clamp,
+run at ss_cold and not kept), and the dark code after the clamp is 8 LSB from ideal (nominal radix) against 3 LSB
+after a dark pixel. The traces show why. In the auto-zero clock that starts the conversion after the clamp, cmctl
+falls to 0.28 V and the output common mode to 0.40 V (0.40 and 0.63 V after a dark pixel), and the first residue
+comes out about 3 mV off, an error that then doubles every cycle until the redundancy takes it. The auto-zero
+stores an offset that follows the output common mode of that clock, which points at the extracted OTA's P and N
+asymmetry, not yet traced further.
+
 ## Converter timing
 
 **The first channel run rejected its calibration (channel, tt).** With d1 forced to 0 the tail read
