@@ -198,7 +198,7 @@ capacitance and one row on the block alone, and both pass on their own.
 
 | Block | Size | Drawn as |
 |---|---|---|
-| ota | 97.2 x 131.2 um | interdigitated input pair and tail (ABBA), common-centroid pMOS fold sources, sinks interleaved in thirds, mirror-symmetric CMFB and load capacitors, Metal3 channel tracks under each row joined by Metal5 spines |
+| ota | 86.1 x 132.2 um | interdigitated input pair and tail (ABBA), common-centroid pMOS fold sources, sinks interleaved in thirds, mirror-symmetric CMFB and load capacitors, Metal3 channel tracks under each row joined by Metal5 spines |
 | mdac | 317.0 x 174.5 um | C1 and C2 of both sides on the diagonals of a 2 x 2 core in a 4 x 4 array with a ring of 12 dummies, each side's C_AZ split over two columns either side of the array, summing nodes on tracks between vss shields, outputs on spaced tracks |
 
 The channel benches simulate the extracted OTA. They still simulate the mdac's schematic, because with its
