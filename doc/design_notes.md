@@ -356,7 +356,11 @@ after a dark pixel. The traces show why. In the auto-zero clock that starts the 
 falls to 0.28 V and the output common mode to 0.40 V (0.40 and 0.63 V after a dark pixel), and the first residue
 comes out about 3 mV off, an error that then doubles every cycle until the redundancy takes it. The auto-zero
 stores an offset that follows the output common mode of that clock, which points at the extracted OTA's P and N
-asymmetry, not yet traced further.
+asymmetry, not yet traced further. The settle bench at ss_cold also reads 37.6 ns against 36.9 ns before (schematic
+mdac, `signoff sim signoff/igula.toml settle --corner ss_cold`), and 45.0 ns with the extracted mdac. A likely
+reason is the higher output common mode there, which leaves the pMOS fold and cascode less headroom at 1.14 V,
+and the sinks themselves sit at 0.11 V of drain, near the edge of saturation, which is also why their replica
+tracks them poorly over corners.
 
 ## Converter timing
 
