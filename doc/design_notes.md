@@ -359,7 +359,7 @@ stores an offset that follows the output common mode of that clock, which points
 asymmetry, not yet traced further. The settle bench at ss_cold also reads 37.6 ns against 36.9 ns before (schematic
 mdac, `signoff sim signoff/igula.toml settle --corner ss_cold`), and 45.0 ns with the extracted mdac. A likely
 reason is the higher output common mode there, which leaves the pMOS fold and cascode less headroom at 1.14 V,
-and the sinks themselves sit at 0.11 V of drain, near the edge of saturation, which is also why their replica
+and the sinks themselves sit at 0.11 V of drain, near the edge of saturation, which may also be why their replica
 tracks them poorly over corners.
 
 ## Converter timing
