@@ -74,13 +74,7 @@ def micron(value):
 # of the plate switches sit at the top, so their straps stay short too. A blank track separates each plate
 # track from its vss neighbours, and two separate the outputs from everything else, because at 0.5 um
 # pitch the vss tracks alone gave the C2 plates about 25 fF and the outputs about 40 fF.
-# Summing nodes sit on the highest tracks, next to the lanes from the plates, each between two vss tracks.
-# The auto-zero plates azp and azn join the summing nodes in every amplifying
-# clock, so a control track beside them would kick the residue at each edge. The P and N nets alternate
-# down from the top (t1p, t1n, xn, xp, azp, azn, ota_inp, ota_inn), so both sides' straps have the same
-# total length beside the switch gates.
-SHIELDED = ["vss", "ota_inn", "vss", "ota_inp", "vss", "azn", "vss", "azp", "vss", "xp", "vss", "xn", "vss",
-            "t1n", "vss", "t1p", "vss"]
+# The summing nodes have no track: their switches sit in the cluster under the array.
 TRACKS = """
     vss
 
@@ -150,19 +144,18 @@ TRACKS = """
     smp_eg_b
     ser_b
     rst_low_b
-""".strip().splitlines() + SHIELDED
+    vss
+""".strip().splitlines()
 
 # Left to right; nMOS go in the lower row and pMOS in the upper one, vss_strap is a strap from the lower
-# rail up to the shield tracks. Each side's output switches sit together next to the summing switches, and
-# the output short just past the middle lanes, to keep the output tracks short.
+# rail up to the shield tracks. Each side's output switches sit together, and the output short between the
+# two sides, to keep the output tracks short.
 PLACEMENT = """
     vss_strap
     xs_b1p_rstn xs_b1p_rstp xs_b1p_von xs_b1p_vop xs_b1p_cal xs_b1p_vrp xs_b1p_vrn
     xs_b1p_vcmn xs_b1p_vcmp xs_b2p_vcmn xs_b2p_vcmp xs_b2p_rstn xs_b2p_rstp xs_b2p_von xs_b2p_vop
     xs_b1p_outn xs_b1p_outp xs_b2p_outn xs_b2p_outp
-    xs_azpn xs_azpp xs_az_innn xs_az_innp xs_t1p_rstn xs_t1p_rstp xs_t1pn xs_t1pp xs_serpn xs_serpp
-    xs_xsn xs_outsp xs_outsn xs_xsp xs_tien xs_tiep xs_b2sn xs_b2sp
-    xs_sernn xs_sernp xs_t1nn xs_t1np xs_t1n_rstn xs_t1n_rstp xs_az_inpn xs_az_inpp xs_aznn xs_aznp
+    xs_outsp xs_outsn xs_b2sn xs_b2sp
     xs_b2n_outn xs_b2n_outp xs_b1n_outn xs_b1n_outp xs_b2n_ra xs_b2n_rstn xs_b2n_rstp xs_b2n_vcmn xs_b2n_vcmp
     xs_b1n_vcmn xs_b1n_vcmp xs_b1n_vrp xs_b1n_vrn xs_b1n_ra xs_b1n_rstn xs_b1n_rstp
     xi_rstp xi_rstn xi_azp xi_azn xi_azlp xi_azln xi_serp xi_sern xi_tiep xi_tien xi_phxp xi_phxn
@@ -185,22 +178,10 @@ PLACEMENT = """
     vss_strap
 """.split()
 
-# Switches on the summing nodes, nMOS too, go in the upper row, drawn at its track side to keep the
-# summing nets short.
-# A device's gate strap lies beside its drain strap. The switches bridging P and N (tie, xs, outs, b2s)
-# keep both drains on the P side, so the kicks of a gate and its complement cancel there.
-SUMMING = re.compile(r"xs_(t1p|t1n|serp|sern|xs|tie|az_in|azp|azn)")
-
 # The gate straps of the plate and output switches run beside the plate's own strap, the pMOS ones from
 # the upper row down through the summing tracks, so each gets a vss strap on both sides and one more
 # shields the device's first strip from its neighbour's gate.
 PLATES = {"b1p", "b1n", "b2p", "b2n", "outp", "outn"}
-
-# The inner auto-zero switches have the OTA input and the output on neighbouring strips. C_AZ passes the
-# charge of any coupling between those straps on to the summing node, so it adds to C2 (8 fF took 3.6% off
-# the residue). Their first strap steps out on Metal3 and a vss strap runs between the two down to the
-# higher track.
-SPLIT = re.compile(r"xs_az_in")
 
 # The output straps of the upper row run the height of the track field, and a neighbour in the next column
 # loads them with about 0.2 fF/um, a vss shield as much as a signal. So an output on the first strip steps
@@ -208,12 +189,27 @@ SPLIT = re.compile(r"xs_az_in")
 # gets an empty column before the gate shield.
 OUTPUTS = {"outp", "outn"}
 
+# Summing-node switches, drawn as a cluster between the upper row and the array. The N half is the P half
+# mirrored about the array's axis, so every control net couples the same onto both sides and their kicks
+# cancel in the residue. Pairs (nMOS above its pMOS) go outward from the axis; the switches between the
+# sides sit on the axis, bottom to top, with their gate under the poly.
+CLUSTER = [("xs_t1pn", "xs_t1pp"), ("xs_t1p_rstn", "xs_t1p_rstp"), ("xs_serpn", "xs_serpp"),
+           ("xs_azpn", "xs_azpp"), ("xs_az_innn", "xs_az_innp")]
+BRIDGES = {"pmos": ["xs_xsp", "xs_tiep"], "nmos": ["xs_tien", "xs_xsn"]}
+MIRROR = {"t1p": "t1n", "xp": "xn", "azp": "azn", "ota_inn": "ota_inp", "outp": "outn"}
+BARS = ["t1p", "xp", "azp", "ota_inn"]
+
+# distances from the axis: lanes up to C1 and C2, riser pairs of the bridge gates (rst_b rises on the axis)
+SPINES = {"t1p": 1.0, "xp": 2.0}
+BRIDGE_RISERS = {"tie_b": 2.6, "tie": 3.1, "rst": 3.6}
+CLUSTER_START = 4.3
+
 PITCH = 0.51        # contact columns of a device, and so of its straps
 TRACK_PITCH = 0.5
-SHIELD_PITCH = 1.0
 UNIT = 12.9         # C1 and C2 units
 AZ_UNIT = 33.7      # auto-zero capacitors
 GAP = 5.0           # between MIM units
+CENTRE_GAP = 9.0    # between the P and N core columns, for the summing lanes
 ARRAY_PITCH = UNIT + GAP
 LANE_PITCH = 1.2
 
@@ -231,21 +227,21 @@ class Row:
         rect(cell, layer, x1, self.y(y1), x2, self.y(y2))
 
 
-def columns(fingers, shielded=False, split=False, lead=False, trail=False):
+def columns(fingers, shielded=False, lead=False, trail=False):
     """Column plan of one device: strips start at column before, the gate sits at column gate, width in
     columns."""
     spare = 1 if shielded else 0
-    before = 3 if lead else spare + (1 if split else 0)
+    before = 3 if lead else spare
     gate = before + fingers + 1 + spare + (1 if trail else 0)
     return before, gate, gate + 1 + spare
 
 
-def draw_device(cell, row, x, model, nets, params, shielded=False, split=False, lead=False, trail=False):
-    """Places one MOS at x and returns its terminals as (net, x, local y, strap x), its gate shield columns and
-    its split shield column."""
+def draw_device(cell, row, x, model, nets, params, shielded=False, lead=False, trail=False):
+    """Places one MOS at x and returns its terminals as (net, x, local y, strap x) and its gate shield
+    columns."""
     layout = cell.layout()
     width, fingers = micron(params["w"]), int(params.get("ng", 1))
-    before, gate_column, _ = columns(fingers, shielded, split, lead, trail)
+    before, gate_column, _ = columns(fingers, shielded, lead, trail)
     start = x
     x += PITCH * before
     device = pcell(layout, "nmos" if "nmos" in model else "pmos", w=params["w"], l=params["l"], ng=fingers)
@@ -267,7 +263,6 @@ def draw_device(cell, row, x, model, nets, params, shielded=False, split=False, 
     row.rect(cell, "Metal1", gate_x - 0.15, finger + 0.23, gate_x + 0.15, finger + 0.57)
     terminals = [(gate, gate_x, finger + 0.40, gate_x)]
 
-    step = 2 if lead else 1 if split else 0
     for index in range(fingers + 1):
         strip = x + 0.15 + PITCH * index
         net = source if index % 2 == 0 else drain
@@ -276,9 +271,15 @@ def draw_device(cell, row, x, model, nets, params, shielded=False, split=False, 
         else:
             # pad stretched past a short strip to the least Metal1 area
             row.rect(cell, "Metal1", strip - 0.145, finger - 0.4, strip + 0.145, finger)
-            terminals.append((net, strip, finger - 0.145, strip - PITCH * step if index == 0 else strip))
-    split_shield = (x + 0.15, finger - 0.145) if split else None
-    return terminals, shields, split_shield
+            terminals.append((net, strip, finger - 0.145, strip - PITCH * 2 if index == 0 and lead else strip))
+    return terminals, shields
+
+
+def mirror_device(name):
+    for p_side, n_side in (("t1p", "t1n"), ("serp", "sern"), ("azp", "azn"), ("az_inn", "az_inp")):
+        if p_side in name:
+            return name.replace(p_side, n_side, 1)
+    return name
 
 
 def draw_mdac(layout):
@@ -289,19 +290,24 @@ def draw_mdac(layout):
         for net in line.split():
             track_index.setdefault(net, []).append(index)
     mos = {name: device for name, device in devices.items() if device[0].startswith("sg13_lv")}
-    missing = sorted(set(mos) - set(PLACEMENT)) + sorted(set(net for _, nets, _ in mos.values() for net in nets[:3]) - set(track_index) - {"vdd"})
+    cluster = [name for pair in CLUSTER for name in pair]
+    for name in cluster:
+        if mos[name][2] != mos[mirror_device(name)][2]:
+            raise SystemExit(f"{name} and {mirror_device(name)} differ, so the cluster cannot be mirrored")
+    drawn = set(cluster) | {mirror_device(name) for name in cluster} | {name for names in BRIDGES.values() for name in names}
+    rows = {name: device for name, device in mos.items() if name not in drawn}
+    missing = sorted(set(rows) - set(PLACEMENT)) + sorted(set(net for _, nets, _ in rows.values() for net in nets[:3]) - set(track_index) - {"vdd"})
     if missing:
         raise SystemExit(f"not placed or without a track: {' '.join(missing)}")
 
     # rows and track field
-    n_height = max(micron(params["w"]) / int(params.get("ng", 1)) for model, _, params in mos.values() if "nmos" in model)
-    p_height = max(micron(params["w"]) / int(params.get("ng", 1)) for model, _, params in mos.values() if "pmos" in model)
+    n_height = max(micron(params["w"]) / int(params.get("ng", 1)) for model, _, params in rows.values() if "nmos" in model)
+    p_height = max(micron(params["w"]) / int(params.get("ng", 1)) for model, _, params in rows.values() if "pmos" in model)
     nrow = Row(2.0, 1, "vss")
     field = nrow.y(n_height) + 1.6
-    shield_low = len(TRACKS) - len(SHIELDED)
-    track_y = [field + TRACK_PITCH * min(index, shield_low) + SHIELD_PITCH * max(index - shield_low, 0) for index in range(len(TRACKS))]
+    track_y = [field + TRACK_PITCH * index for index in range(len(TRACKS))]
     prow = Row(track_y[-1] + 3.5 + p_height, -1, "vdd")
-    array_y = prow.y(-2.0) + 8.0
+    shield_tracks = [track_y[index] for index, line in enumerate(TRACKS) if line.split() == ["vss"]]
 
     spans = {}
 
@@ -309,35 +315,55 @@ def draw_mdac(layout):
         spans.setdefault(net, []).append(x)
         return track_y[track_index[net][-1]]
 
-    # capacitor columns: auto-zero halves outside, the unit array between them, 2 um in so that the
-    # wider output switches of the P side still fit before the first lanes
+    # cluster heights: the pMOS band sits in the upper row's well above its rail, the nMOS band above it
+    bridge_y = {}
+    y = prow.y(-2.45)
+    for name in BRIDGES["pmos"]:
+        bridge_y[name] = y
+        y += micron(mos[name][2]["w"]) + 1.0
+    band_top = y - 1.0
+    n_bottom = band_top + 3.3
+    y = n_bottom
+    for name in BRIDGES["nmos"]:
+        bridge_y[name] = y
+        y += micron(mos[name][2]["w"]) + 1.0
+    n_top = y - 1.0
+    bar_y = {net: band_top + 0.6 + 0.5 * index for index, net in enumerate(BARS)}
+    run_y = {"ota_inn": n_top + 2.5, "azp": n_top + 4.5}
+    array_y = n_top + 7.5
+
+    # capacitor columns: the core's two middle columns sit CENTRE_GAP apart about the axis
     az_left = 2.0
-    array_x = az_left + AZ_UNIT + 10.0
-    az_right = array_x + 4 * ARRAY_PITCH - GAP + 10.0
-    az_y = [array_y - 2.9, array_y - 2.9 + AZ_UNIT + GAP]
+    array_x = az_left + AZ_UNIT + 5.0
+
+    def column_x(column):
+        return array_x + column * ARRAY_PITCH + (CENTRE_GAP - GAP if column >= 2 else 0.0)
+
+    axis = column_x(1) + UNIT + CENTRE_GAP / 2
+    vss_lane = CENTRE_GAP / 2 + UNIT + 2.6
     windows = []
 
-    def mim(x, y, size):
-        top.insert(db.DCellInstArray(pcell(layout, "cmim", w=f"{size}u", l=f"{size}u").cell_index(), db.DTrans(x, y)))
+    def mim(cell, x, y, size):
+        cell.insert(db.DCellInstArray(pcell(layout, "cmim", w=f"{size}u", l=f"{size}u").cell_index(), db.DTrans(x, y)))
 
-    def plate_tap(x, y, size, side, height, kind, dummy=False):
+    def plate_tap(cell, x, y, size, side, height, kind, dummy=False):
         """A via4 point for a unit's plate: kind "bottom" is its Metal5, "top" its TopMetal1."""
         edge = x if side < 0 else x + size
         centre = edge + side * 1.7
         if kind == "bottom":
-            rect(top, "Metal5", edge + side * 0.5, y + height - 0.36, centre + side * 0.36, y + height + 0.36)
+            rect(cell, "Metal5", edge + side * 0.5, y + height - 0.36, centre + side * 0.36, y + height + 0.36)
         else:
-            rect(top, "Metal5", centre - 0.36, y + height - 0.36, centre + 0.36, y + height + 0.36)
-            rect(top, "TopVia1", centre - 0.21, y + height - 0.21, centre + 0.21, y + height + 0.21)
-            rect(top, "TopMetal1", edge - side * 0.5, y + height - 0.82, centre + side * 0.63, y + height + 0.82)
+            rect(cell, "Metal5", centre - 0.36, y + height - 0.36, centre + 0.36, y + height + 0.36)
+            rect(cell, "TopVia1", centre - 0.21, y + height - 0.21, centre + 0.21, y + height + 0.21)
+            rect(cell, "TopMetal1", edge - side * 0.5, y + height - 0.82, centre + side * 0.63, y + height + 0.82)
             if dummy:
-                rect(top, "Metal5", edge, y + height - 0.36, centre, y + height + 0.36)
+                rect(cell, "Metal5", edge, y + height - 0.36, centre, y + height + 0.36)
         return centre, y + height
 
     def dummy_short(x, y, size, direction):
         """Ties a dummy's plates together through a tab on its outer side."""
         if direction in ("left", "right"):
-            plate_tap(x, y, size, -1 if direction == "left" else 1, size / 2, "top", dummy=True)
+            plate_tap(top, x, y, size, -1 if direction == "left" else 1, size / 2, "top", dummy=True)
             return
         edge = y if direction == "down" else y + size
         side = -1 if direction == "down" else 1
@@ -362,103 +388,190 @@ def draw_mdac(layout):
                 upper = point[1]
                 wire(top, 4, point[0], upper, x, upper, 0.3)
                 via(top, point[0], upper, 4, 5)
-            lower = land(net, x) if net != "vss" else track_y[shield_low]
+            lower = land(net, x) if net != "vss" else track_y[-1]
             wire(top, 4, x, upper, x, lower, 0.3)
             via(top, x, lower, 3, 4, track=3)
         low, high = sorted([start, start + step * (len(order) - 1)])
         windows.append((low - 1.0, high + 1.0))
 
-    # auto-zero capacitors, each side split across both columns
-    az_units = [(az_left, az_y[1], "azp", "ota_inn"), (az_left, az_y[0], "azn", "ota_inp"),
-                (az_right, az_y[1], "azn", "ota_inp"), (az_right, az_y[0], "azp", "ota_inn")]
-    for x, y, _, _ in az_units:
-        mim(x, y, AZ_UNIT)
-    for column, side in ((az_left, 1), (az_right, -1)):
-        taps = []
-        for x, y, upper_net, lower_net in sorted((unit for unit in az_units if unit[0] == column), key=lambda unit: unit[1]):
-            taps.append((lower_net, plate_tap(x, y, AZ_UNIT, side, 3.0, "bottom")))
-            taps.append((upper_net, plate_tap(x, y, AZ_UNIT, side, 12.0, "top")))
-        edge = column + (AZ_UNIT if side > 0 else 0.0)
-        bundle(edge + side * 2.7, side * LANE_PITCH, taps)
+    # summing cluster, P half in its own cell with the axis at x = 0
+    half = layout.create_cell("mdac_sum")
+    risers = []
+    spine_low = {}
+
+    # bridges: the P strip goes out to its spine, the gate out to a pair of risers
+    for name, y0 in bridge_y.items():
+        _, nets, params = mos[name]
+        net = nets[0] if nets[0] in SPINES else nets[2]
+        middle = y0 + micron(params["w"]) / 2
+        via(half, -0.255, middle, 1, 3)
+        wire(half, 3, -0.255, middle, -SPINES[net], middle, 0.26)
+        via(half, -SPINES[net], middle, 3, 4)
+        spine_low[net] = min(spine_low.get(net, middle), middle)
+        if nets[1] in BRIDGE_RISERS:
+            reach = BRIDGE_RISERS[nets[1]]
+            wire(half, 2, 0.0, y0 - 0.4, -reach, y0 - 0.4)
+            via(half, -reach, y0 - 0.4, 2, 4)
+            risers.append((nets[1], -reach, y0 - 0.4))
+
+    # switch pairs: nMOS bottom-aligned above the bars, pMOS top-aligned below them, strips joined on Metal2
+    bar_span = {net: [-SPINES[net]] if net in SPINES else [] for net in BARS}
+    uplinks = {}
+    reach = CLUSTER_START
+    for n_name, p_name in CLUSTER:
+        n_model, n_nets, n_params = mos[n_name]
+        p_model, p_nets, p_params = mos[p_name]
+        fingers = int(n_params.get("ng", 1))
+        width = PITCH * (fingers + 3)
+        x = -(reach + width) + 0.05
+        n_finger = micron(n_params["w"]) / fingers
+        p_finger = micron(p_params["w"]) / fingers
+        draw_device(half, Row(n_bottom + n_finger, -1, ""), x, n_model, n_nets, n_params)
+        draw_device(half, Row(band_top, -1, ""), x, p_model, p_nets, p_params, trail=True)
+        p_bottom = band_top - p_finger
+        driven = []
+        for index in range(fingers + 1):
+            strip = x + 0.15 + PITCH * index
+            net = n_nets[2] if index % 2 == 0 else n_nets[0]
+            via(half, strip, band_top - 0.145, 1, 2)
+            via(half, strip, n_bottom + 0.145, 1, 2)
+            wire(half, 2, strip, band_top - 0.145, strip, n_bottom + 0.145)
+            if net in BARS:
+                top_level = 4 if net in run_y and net not in uplinks else 3
+                via(half, strip, bar_y[net], 2, top_level, track=3)
+                bar_span[net].append(strip)
+                if top_level == 4:
+                    uplinks[net] = strip
+            else:
+                via(half, strip, p_bottom + 0.145, 1, 2)
+                driven.append((net, strip))
+        if driven:
+            # a lone strip's pad is stretched to the least Metal2 area
+            rect(half, "Metal2", driven[0][1] - 0.145, p_bottom - 0.115, driven[0][1] + 0.145, p_bottom + 0.405)
+            wire(half, 2, driven[0][1], p_bottom + 0.145, driven[-1][1], p_bottom + 0.145)
+            via(half, driven[0][1], p_bottom + 0.145, 2, 4)
+            risers.append((driven[0][0], driven[0][1], p_bottom + 0.145))
+        n_gate = x + 0.15 + PITCH * (fingers + 1)
+        via(half, n_gate, n_bottom - 0.4, 1, 4)
+        risers.append((n_nets[1], n_gate, n_bottom - 0.4))
+        via(half, n_gate + PITCH, p_bottom - 0.4, 1, 4)
+        risers.append((p_nets[1], n_gate + PITCH, p_bottom - 0.4))
+        reach += width + 0.6
+    for net, xs in bar_span.items():
+        wire(half, 3, min(xs) - 0.3, bar_y[net], max(xs) + 0.3, bar_y[net], 0.26)
+    for net in SPINES:
+        via(half, -SPINES[net], bar_y[net], 3, 4)
+
+    # substrate tap over the nMOS band, tied to the innermost vss lane of the plate bundle
+    tap = pcell(layout, "ptap1", w=f"{vss_lane + 0.6:.2f}u", l="0.78u")
+    half.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(-(vss_lane + 0.6), n_top + 0.7)))
+    via(half, -vss_lane, n_top + 1.09, 1, 4)
+
+    # auto-zero capacitors of the side stacked in the outer column, plates joined across the gap
+    az_x = az_left - axis
+    az_y = [run_y["ota_inn"] - 3.0, run_y["ota_inn"] - 3.0 + AZ_UNIT + GAP]
+    for y in az_y:
+        mim(half, az_x, y, AZ_UNIT)
+    rect(half, "Metal5", az_x + 2.0, az_y[0] + AZ_UNIT, az_x + 6.0, az_y[1])
+    rect(half, "TopMetal1", az_x + AZ_UNIT - 6.0, az_y[0] + AZ_UNIT - 0.5, az_x + AZ_UNIT - 2.0, az_y[1] + 0.5)
+    for net, kind, height in (("ota_inn", "bottom", 3.0), ("azp", "top", 5.0)):
+        point = plate_tap(half, az_x, az_y[0], AZ_UNIT, 1, height, kind)
+        wire(half, 5, point[0], point[1], uplinks[net], point[1], 0.4)
+        via(half, uplinks[net], point[1], 4, 5)
+        wire(half, 4, uplinks[net], bar_y[net], uplinks[net], point[1], 0.3)
+
+    top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.R0, axis, 0.0)))
+    top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, axis, 0.0)))
+
+    # bridges on the axis, gate contact centred under the poly
+    for name, y0 in bridge_y.items():
+        model, nets, params = mos[name]
+        device = pcell(layout, "nmos" if "nmos" in model else "pmos", w=params["w"], l=params["l"], ng=1)
+        top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(axis - 0.405, y0)))
+        rect(top, "GatPoly", axis - 0.065, y0 - 0.3, axis + 0.065, y0)
+        rect(top, "GatPoly", axis - 0.15, y0 - 0.55, axis + 0.15, y0 - 0.25)
+        rect(top, "Cont", axis - 0.08, y0 - 0.48, axis + 0.08, y0 - 0.32)
+        rect(top, "Metal1", axis - 0.15, y0 - 0.57, axis + 0.15, y0 - 0.23)
+        if nets[1] in BRIDGE_RISERS:
+            via(top, axis, y0 - 0.4, 1, 2)
+        else:
+            via(top, axis, y0 - 0.4, 1, 4)
+            risers.append((nets[1], 0.0, y0 - 0.4))
+    outer = max(abs(x) for _, x, _ in risers) + 1.0
+    windows.append((axis - outer, axis + outer))
+    well_box = db.DBox(axis - outer, prow.base, axis + outer, band_top + 0.9)
 
     # C1 and C2 on the diagonals of a 2 x 2 core, ringed by shorted dummies
     core = {(1, 2): ("b1p", "t1p"), (1, 1): ("b2p", "xp"), (2, 1): ("b1n", "t1n"), (2, 2): ("b2n", "xn")}
     for column in range(4):
         for row in range(4):
-            x, y = array_x + column * ARRAY_PITCH, array_y + row * ARRAY_PITCH
-            mim(x, y, UNIT)
+            x, y = column_x(column), array_y + row * ARRAY_PITCH
+            mim(top, x, y, UNIT)
             if (column, row) in core:
                 continue
             direction = "down" if row == 0 else "up" if row == 3 else "left" if column == 0 else "right"
             dummy_short(x, y, UNIT, direction)
+
+    # plate lanes on the outer side down to the field, summing lanes on the inner side down to the cluster
     for column in (1, 2):
         side = -1 if column == 1 else 1
         taps = []
         for row in (1, 2):
-            x, y = array_x + column * ARRAY_PITCH, array_y + row * ARRAY_PITCH
-            top_net, bottom_net = core[column, row]
-            taps.append((bottom_net, plate_tap(x, y, UNIT, side, 2.0, "bottom")))
-            taps.append((top_net, plate_tap(x, y, UNIT, side, 7.0, "top")))
-        edge = array_x + column * ARRAY_PITCH + (0.0 if side < 0 else UNIT)
+            x, y = column_x(column), array_y + row * ARRAY_PITCH
+            plate, summing = core[column, row]
+            taps.append((plate, plate_tap(top, x, y, UNIT, side, 7.0, "top")))
+            own = summing if side < 0 else next(p for p, n in MIRROR.items() if n == summing)
+            spine = axis + side * SPINES[own]
+            edge = x if side > 0 else x + UNIT
+            rect(top, "Metal5", edge - side * 0.5, y + 1.64, spine - side * 0.36, y + 2.36)
+            via(top, spine, y + 2.0, 4, 5)
+            wire(top, 4, spine, y + 2.0, spine, spine_low[own], 0.3)
+        edge = column_x(column) + (0.0 if side < 0 else UNIT)
         bundle(edge + side * 2.6, side * LANE_PITCH, taps)
 
         # dummy ring bridge over the innermost vss lane, which ties the ring to vss
         lane_x = edge + side * 2.6
-        bridge_y = array_y + UNIT / 2
-        rect(top, "Metal5", edge + side * 0.5, bridge_y - 0.5, edge + side * (GAP - 0.5), bridge_y + 0.5)
-        via(top, lane_x, bridge_y, 4, 5)
+        ring_y = array_y + UNIT / 2
+        rect(top, "Metal5", edge + side * 0.5, ring_y - 0.5, edge + side * (GAP - 0.5), ring_y + 0.5)
+        via(top, lane_x, ring_y, 4, 5)
 
     # Metal5 bridges around the dummy ring
     ring = [(0, row) for row in range(4)] + [(column, 3) for column in range(1, 4)] + [(3, row) for row in (2, 1, 0)] + [(2, 0), (1, 0)]
     for (c1, r1), (c2, r2) in zip(ring, ring[1:]):
-        x1, y1 = array_x + min(c1, c2) * ARRAY_PITCH, array_y + min(r1, r2) * ARRAY_PITCH
+        y1 = array_y + min(r1, r2) * ARRAY_PITCH
         if r1 == r2:
-            rect(top, "Metal5", x1 + UNIT, y1 + UNIT / 2 - 0.5, x1 + ARRAY_PITCH, y1 + UNIT / 2 + 0.5)
+            rect(top, "Metal5", column_x(min(c1, c2)) + UNIT, y1 + UNIT / 2 - 0.5, column_x(max(c1, c2)), y1 + UNIT / 2 + 0.5)
         else:
+            x1 = column_x(c1)
             rect(top, "Metal5", x1 + UNIT / 2 - 0.5, y1 + UNIT, x1 + UNIT / 2 + 0.5, y1 + ARRAY_PITCH)
 
     # devices, packed left to right around the lane windows of the upper row
     cursor = {"lower": 0.0, "upper": 0.0}
     terminals = []
     gate_shields = []
-    split_shields = []
     straps = []
-    wells_out = []
     for name in PLACEMENT:
         if name == "vss_strap":
             straps.append(cursor["lower"] + PITCH)
             cursor["lower"] += 2 * PITCH
             continue
-        model, nets, params = mos[name]
+        model, nets, params = rows[name]
         fingers = int(params.get("ng", 1))
         finger = micron(params["w"]) / fingers
-        summing = bool(SUMMING.match(name))
-        side = "upper" if summing or "pmos" in model else "lower"
-        island = summing and "nmos" in model
-        shielded = not summing and bool(PLATES & {nets[0], nets[2]})
-        split = bool(SPLIT.match(name))
-        lead = side == "upper" and not summing and nets[2] in OUTPUTS
+        side = "upper" if "pmos" in model else "lower"
+        shielded = bool(PLATES & {nets[0], nets[2]})
+        lead = side == "upper" and nets[2] in OUTPUTS
         trail = (nets[2] if fingers % 2 == 0 else nets[0]) in OUTPUTS
-        width = PITCH * columns(fingers, shielded, split, lead, trail)[2] + (2.1 if island else 0.0)
+        width = PITCH * columns(fingers, shielded, lead, trail)[2]
         # the rows keep abreast, so a gate's nMOS and pMOS share their tracks' span
         x = max(cursor[side], cursor["lower" if side == "upper" else "upper"] - 2.0)
         while side == "upper" and any(x < high and x + width > low for low, high in windows):
             x += PITCH
         cursor[side] = x + width
         row = nrow if side == "lower" else prow
-        if summing:
-            row = Row(prow.y(p_height - finger), -1, "")
-        if island:
-            # nMOS in the upper row: a hole in the well with its own substrate tap
-            tap = pcell(layout, "ptap1", w="0.78u", l="0.78u")
-            top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(x + 0.4, prow.y(p_height))))
-            wells_out.append(db.DBox(x + 0.1, prow.y(p_height + 0.7), x + width - 0.5, prow.y(p_height - max(finger, 0.78) - 0.4)))
-            x += 1.6
-        found, shields, split_shield = draw_device(top, row, x, model, nets, params, shielded, split, lead, trail)
+        found, shields = draw_device(top, row, x, model, nets, params, shielded, lead, trail)
         terminals += [(row, net, tx, ty, sx) for net, tx, ty, sx in found]
         gate_shields += [(row, sx, finger - 0.4, nets[1]) for sx in shields]
-        if split_shield:
-            split_shields.append((row, *split_shield, max(track_y[track_index[net][-1]] for net in (nets[0], nets[2]))))
     length = max(cursor.values())
 
     # straps from terminals to tracks
@@ -479,8 +592,14 @@ def draw_mdac(layout):
             wire(top, 4, x, row.y(local), x, y)
             via(top, x, y, 3, 4, track=3)
 
+    # cluster risers, each P one with its mirror image
+    for net, x, y in risers:
+        for position, name in [(axis + x, net)] + ([(axis - x, MIRROR.get(net, net))] if x else []):
+            lower = land(name, position)
+            wire(top, 4, position, y, position, lower)
+            via(top, position, lower, 3, 4, track=3)
+
     # vss straps beside the shielded gates, down to the gate's track
-    shield_tracks = [track_y[index] for index, line in enumerate(TRACKS) if line.split() == ["vss"]]
     for row, x, local, gate in gate_shields:
         level = 4 if row.sign < 0 else 2
         low, high = sorted([track_y[track_index[gate][-1]], row.y(local)])
@@ -489,16 +608,8 @@ def draw_mdac(layout):
             if low < y < high:
                 via(top, x, y, min(level, 3), max(level, 3), track=3)
 
-    # vss straps between split straps, down to the shield track below the higher one's track
-    for row, x, local, upper in split_shields:
-        end = max(y for y in shield_tracks if y < upper)
-        wire(top, 4, x, row.y(local), x, end)
-        for y in shield_tracks:
-            if end <= y < row.y(local):
-                via(top, x, y, 3, 4, track=3)
-
     # rails with their substrate and well taps
-    start, end = -1.0, length + 1.0
+    start, end = -1.0, max(length, axis + outer) + 1.0
     tap = pcell(layout, "ptap1", w=f"{end - start:.2f}u", l="0.78u")
     top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(start, nrow.y(-1.6))))
     nrow.rect(top, "Metal1", start, -1.55, end, -0.75)
@@ -510,9 +621,8 @@ def draw_mdac(layout):
     tap = pcell(layout, "ntap1", w=f"{end - start:.2f}u", l="1u")
     top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(start, prow.y(p_height + 2.3))))
     well = db.Region(db.DBox(start - 0.6, prow.y(p_height + 2.7), end + 0.6, prow.y(-2.0)).to_itype(layout.dbu))
-    for hole in wells_out:
-        well -= db.Region(hole.to_itype(layout.dbu))
-    top.shapes(layout.layer(*LAYERS["NWell"])).insert(well)
+    well += db.Region(well_box.to_itype(layout.dbu))
+    top.shapes(layout.layer(*LAYERS["NWell"])).insert(well.merged())
     label(top, 1, start + 0.5, nrow.y(-1.15), "vss")
     label(top, 1, start + 0.5, prow.y(-1.1), "vdd")
 
@@ -525,10 +635,12 @@ def draw_mdac(layout):
 
     # tracks and port labels
     ports = "vo vrefa vcal vrp vrn vcm outp outn ota_inp ota_inn rst smp az ser tie phx phs t1x pha pa1 eg_int force_en force_d sel_vcal q_hi q_lo d_hi d_lo".split()
-    left, right = min(start, az_left), max(end, az_right + AZ_UNIT)
+    left, right = min(start, az_left), max(end, 2 * axis - az_left)
     for index, line in enumerate(TRACKS):
         pieces = []
         for net in line.split():
+            if net != "vss" and net not in spans:
+                continue
             low, high = (left, right) if net == "vss" else (min(spans[net]), max(max(spans[net]), min(spans[net]) + 1.0))
             if any(low < other_high + 1.0 and high > other_low - 1.0 for other_low, other_high in pieces):
                 raise SystemExit(f"{net} overlaps another net on track {index}")
@@ -536,7 +648,6 @@ def draw_mdac(layout):
             wire(top, 3, low, track_y[index], high, track_y[index], 0.26)
             if net in ports:
                 label(top, 3, low, track_y[index], net)
-
-    # A vss plate on Metal5 over the summing tracks and lanes put about 20 fF on each side's summing nodes
-    # and 9 fF on each OTA input, and nothing in the block runs above it, so the field has none.
+    label(top, 3, axis + uplinks["ota_inn"], bar_y["ota_inn"], "ota_inn")
+    label(top, 3, axis - uplinks["ota_inn"], bar_y["ota_inn"], "ota_inp")
     return top
