@@ -179,7 +179,7 @@ PLACEMENT = """
 """.split()
 
 # The gate straps of the plate and output switches run beside the plate's own strap, the pMOS ones from
-# the upper row down through the summing tracks, so each gets a vss strap on both sides and one more
+# the upper row down through the field, so each gets a vss strap on both sides and one more
 # shields the device's first strip from its neighbour's gate.
 PLATES = {"b1p", "b1n", "b2p", "b2n", "outp", "outn"}
 
