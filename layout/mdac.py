@@ -513,6 +513,9 @@ def draw_mdac(layout):
             dummy_short(x, y, UNIT, direction)
 
     # plate lanes on the outer side down to the field, summing lanes on the inner side down to the cluster
+    # The diagonals put C1P and C2N in the upper core row, so every spine runs up to that row's tap, and the
+    # lower row's spines end in a stub. Otherwise xn and t1p carry about 1 fF more than xp and t1n.
+    spine_top = array_y + 2 * ARRAY_PITCH + 2.0
     for column in (1, 2):
         side = -1 if column == 1 else 1
         taps = []
@@ -525,7 +528,7 @@ def draw_mdac(layout):
             edge = x if side > 0 else x + UNIT
             rect(top, "Metal5", edge - side * 0.5, y + 1.64, spine - side * 0.36, y + 2.36)
             via(top, spine, y + 2.0, 4, 5)
-            wire(top, 4, spine, y + 2.0, spine, spine_low[own], 0.3)
+            wire(top, 4, spine, spine_top, spine, spine_low[own], 0.3)
         edge = column_x(column) + (0.0 if side < 0 else UNIT)
         bundle(edge + side * 2.6, side * LANE_PITCH, taps)
 
