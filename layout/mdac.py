@@ -75,6 +75,9 @@ def micron(value):
 # track from its vss neighbours, and two separate the outputs from everything else, because at 0.5 um
 # pitch the vss tracks alone gave the C2 plates about 25 fF and the outputs about 40 fF.
 # The summing nodes have no track: their switches sit in the cluster under the array.
+# Each plate has a second track at the top of the field for its pMOS straps, joined to the lower one by the
+# plate's lane. A pMOS drain strap to the bottom ran about 50 um beside its source strap and its neighbours,
+# which gave each plate 10 to 12 fF to every reference it switches.
 TRACKS = """
     vss
 
@@ -144,6 +147,18 @@ TRACKS = """
     smp_eg_b
     ser_b
     rst_low_b
+    vss
+
+    b1p b1n
+
+    vss
+
+    b2p
+
+    vss
+
+    b2n
+
     vss
 """.strip().splitlines()
 
@@ -311,9 +326,10 @@ def draw_mdac(layout):
 
     spans = {}
 
-    def land(net, x):
-        spans.setdefault(net, []).append(x)
-        return track_y[track_index[net][-1]]
+    def land(net, x, upper=True):
+        index = track_index[net][-1 if upper else 0]
+        spans.setdefault((net, index), []).append(x)
+        return track_y[index]
 
     # cluster heights: the pMOS band sits in the upper row's well above its rail, the nMOS band above it
     bridge_y = {}
@@ -388,9 +404,11 @@ def draw_mdac(layout):
                 upper = point[1]
                 wire(top, 4, point[0], upper, x, upper, 0.3)
                 via(top, point[0], upper, 4, 5)
-            lower = land(net, x) if net != "vss" else track_y[-1]
+            lower = land(net, x, False) if net != "vss" else track_y[-1]
             wire(top, 4, x, upper, x, lower, 0.3)
             via(top, x, lower, 3, 4, track=3)
+            if net != "vss" and len(track_index[net]) > 1:
+                via(top, x, land(net, x), 3, 4, track=3)
         low, high = sorted([start, start + step * (len(order) - 1)])
         windows.append((low - 1.0, high + 1.0))
 
@@ -579,7 +597,7 @@ def draw_mdac(layout):
 
     # straps from terminals to tracks
     for row, net, x, local, strap in terminals:
-        y = land(net, strap)
+        y = land(net, strap, row.sign < 0)
         if row.sign > 0:
             via(top, x, row.y(local), 1, 2)
             wire(top, 2, x, row.y(local), x, y)
@@ -642,14 +660,15 @@ def draw_mdac(layout):
     for index, line in enumerate(TRACKS):
         pieces = []
         for net in line.split():
-            if net != "vss" and net not in spans:
+            span = spans.get((net, index))
+            if net != "vss" and not span:
                 continue
-            low, high = (left, right) if net == "vss" else (min(spans[net]), max(max(spans[net]), min(spans[net]) + 1.0))
+            low, high = (left, right) if net == "vss" else (min(span), max(max(span), min(span) + 1.0))
             if any(low < other_high + 1.0 and high > other_low - 1.0 for other_low, other_high in pieces):
                 raise SystemExit(f"{net} overlaps another net on track {index}")
             pieces.append((low, high))
             wire(top, 3, low, track_y[index], high, track_y[index], 0.26)
-            if net in ports:
+            if net in ports and index == track_index[net][0]:
                 label(top, 3, low, track_y[index], net)
     label(top, 3, axis + uplinks["ota_inn"], bar_y["ota_inn"], "ota_inn")
     label(top, 3, axis - uplinks["ota_inn"], bar_y["ota_inn"], "ota_inp")
