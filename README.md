@@ -88,7 +88,7 @@ mdac's own layout passes signoff/mdac.toml but is not simulated in the column ye
 No other simulation ran on the machine's 8 cores during that run. After the run the settle bench stopped its operating-point hints
 from acting in the transient (design notes); `signoff sim` of the new deck gives settling 29.9, 36.9 and 25.4 ns
 and full-scale residue errors of 1.15, 1.57 and 0.89 mV at tt, ss_cold and ff_hot, in place of the settle rows
-above. The mdac layout also had a fourth pass after the run (signoff/mdac.toml passes on it).
+above. The mdac layout was redrawn twice after the run (signoff/mdac.toml passes on it).
 
 After calibration the column converts its four pixel levels within 2.5 LSB of the ideal codes at tt and within
 1.3 LSB of their end-point line at every corner, converts the dark pixel after an overexposed one within 1.1 LSB
@@ -199,11 +199,12 @@ capacitance and one row on the block alone, and both pass on their own.
 | Block | Size | Drawn as |
 |---|---|---|
 | ota | 97.2 x 131.2 um | interdigitated input pair and tail (ABBA), common-centroid pMOS fold sources, sinks interleaved in thirds, mirror-symmetric CMFB and load capacitors, Metal3 channel tracks under each row joined by Metal5 spines |
-| mdac | 317.0 x 174.5 um | C1 and C2 of both sides on the diagonals of a 2 x 2 core in a 4 x 4 array with a ring of 12 dummies, each side's C_AZ split over two columns either side of the array, summing nodes on tracks between vss shields, outputs on spaced tracks |
+| mdac | 254.2 x 196.7 um | C1 and C2 of both sides on the diagonals of a 2 x 2 core in a 4 x 4 array with a ring of 12 dummies, each side's C_AZ as two stacked units beside the array, summing switches in a cluster under the array with the N half mirrored from the P half, plates on a lower track for the nMOS and an upper one for the pMOS, outputs on spaced tracks |
 
-The channel benches simulate the extracted OTA. They still simulate the mdac's schematic, because with its
-extraction in place the first residue comes out 4 to 7% small from control nets coupling onto the plates
-(signoff/pending, mdac-layout; doc/design_notes.md, Converter layout).
+The channel benches simulate the extracted OTA and still the mdac's schematic. With the mdac's extraction in place
+(`signoff sim` with a copy of signoff/igula.toml that gives the mdac its layout) settle at ss_cold and -20 C reads
+44.4 ns against 45 and convert at tt 1.24 LSB, and the other channel rows have not run on it yet (signoff/pending,
+mdac-layout; doc/design_notes.md, Converter layout).
 
 ![Residue OTA layout](doc/ota_layout.png)
 ![Converter array and switches layout](doc/mdac_layout.png)

@@ -276,7 +276,7 @@ track field needs less capacitance to vss on outp and outn, and both sides the s
 extracted mdac).** The schematic gives +0.5 mV. Dropping every control-net coupling to t1p, xp, azp, ota_inn and
 their N partners brings it to +0.1 mV. The offset is spread over several gate straps (ser and ser_b 1.0 mV, the
 auto-zero gates 0.65 mV, rst and rst_b 0.14 mV, t1x none), each pair coupling unequally to the P and N nodes (ser
-less ser_b is +0.69 fF on P and +0.48 fF on N). It is not fixed yet.
+less ser_b is +0.69 fF on P and +0.48 fF on N). The mirrored summing cluster below removed it.
 
 **Halving the output load did not speed up settling (settle, ss_cold, -20 C, extracted mdac).** The fourth pass
 stepped the output straps two columns out with empty columns either side, dropped the split shields on the output
@@ -294,6 +294,34 @@ mdac).** The error rose from 15.9 to 25.9 LSB. A device's gate strap lies beside
 drains of the tie, output-short and C2-short switches on the P side the kicks of a gate and its complement cancel
 there; with the pMOS drain on the N side they split into one kick a side, a differential error. Both drains stay
 on the P side.
+
+**The summing tracks loaded the summing nodes and coupled control edges onto them unequally (settle, ss_cold,
+-20 C: 51.5 ns; convert, tt: 14.2 LSB; extracted mdac, fourth pass).** The summing switches now sit in a cluster
+between the upper row and the array, with the N half drawn as the mirror image of the P half and the switches
+between the sides on the axis, so the summing nodes need no tracks at all. xp, t1p and azp fell from 45.6, 43.0
+and 76.9 fF to 19.9, 19.4 and 25.8 fF, and every control net couples onto the P and N summing nodes alike to
+within 1 aF. Settle reads 44.2 ns and convert 1.92 LSB (codes 272 and 810 against 270.08 and 810.24), so the
+offset of the previous note is gone.
+
+**After the cluster, xn and t1p carried about 1 fF more than xp and t1n (mdac, extracted).** The diagonals put
+C1P and C2N in the upper core row, so their Metal4 spines ran 17.9 um further up than those of C2P and C1N. Every
+spine now runs up to the upper row's tap and the lower row's spines end in a stub. The pairs are within 0.8%
+(xp 21.8, xn 21.9, t1p 20.3, t1n 20.5 fF), at a cost of about 2 fF a net.
+
+**Cutting the plate load by 7 to 14 fF did not speed up settling (settle, ss_cold, -20 C, extracted mdac).** Each
+pMOS plate switch's drain strap ran about 50 um down to the plate's track at the bottom of the field, beside its
+source strap, so every plate carried 10 to 12 fF to each reference it switches. Each plate now has a second track
+at the top of the field for its pMOS straps, joined to the lower one by its lane. b2p and b2n fell from 113.9 and
+112.2 fF to 100.2 and 104.9 fF, b1p and b1n from 131.4 and 101.1 to 118.7 and 91.5 fF, and b2p to b2n from 11.7 to
+7.6 fF. Settle went from 44.2 to 44.4 ns (spine stubs included) and convert at tt from 1.92 to 1.24 LSB (codes 271
+and 809). A copy of this extraction without any capacitance on the summing nodes and the OTA inputs settles in
+39.4 ns, so those nets still set most of what separates the drawn mdac from its schematic (36.9 ns on the same deck). Of their
+68 fF a side (xp, t1p, azp) and 34 fF on each OTA input, the largest parts are the C_AZ bottom plates to the
+substrate (25.6 fF), t1p to t1n across the tie switch and the spines (4.2 fF, which counts twice differentially)
+and azp to vcm through the auto-zero switch (6.4 fF). The plates stay unequal because the schematic is: b1p has two
+more switches than b1n (V_O pMOS and VCAL), and b2n's tracks run 74 um against 38 um for b2p, because the C2 and
+output shorts sit left of the lane windows. Neither should move a settled residue, because the C1 plates sit on
+the references in the amplifying clock and the C2 plates' load only slows the outputs.
 
 **C2/C1 read 1.0099 on the schematic (mdac ratio bench, tt).** The floating summing node drifted about 5.5 uV/ns
 from leakage. The bench steps V_O up and back down and takes the mean.
