@@ -203,7 +203,7 @@ capacitance and one row on the block alone, and both pass on their own.
 
 The channel benches simulate the extracted OTA and still the mdac's schematic. With the mdac's extraction in place
 (`signoff sim` with a copy of signoff/igula.toml that gives the mdac its layout) settle at ss_cold and -20 C reads
-44.4 ns against 45 and convert at tt 1.24 LSB, and the other channel rows have not run on it yet (signoff/pending,
+44.4 ns against 45 and convert 1.24 LSB at tt but 2.76 LSB at ss_cold, and the other channel rows have not run on it yet (signoff/pending,
 mdac-layout; doc/design_notes.md, Converter layout).
 
 ![Residue OTA layout](doc/ota_layout.png)

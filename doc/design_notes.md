@@ -323,6 +323,14 @@ more switches than b1n (V_O pMOS and VCAL), and b2n's tracks run 74 um against 3
 output shorts sit left of the lane windows. Neither should move a settled residue, because the C1 plates sit on
 the references in the amplifying clock and the C2 plates' load only slows the outputs.
 
+**With the extracted mdac the converter misses its row at ss_cold (convert, ss_cold, upper plate tracks).** It
+reads 2.76 LSB (codes 269 and 813 against 270.09 and 810.24), where the schematic reads 1.76 LSB (270 and 812) and
+the extraction at tt 1.24 LSB. The cause is not found. Dropping capacitance groups from a copy of the extraction
+makes it worse, not better: 3.09 LSB (267, 813) without the summing nodes' and OTA inputs', 11.1 LSB (259, 809)
+without the plates' and outputs'. So the plate parasitics offset part of some other error, and removing one group
+at a time cannot separate it. The channel calibrates its radix, so this row at ss_cold does not show what the
+channel does, but it gates the column's move to the drawn mdac.
+
 **C2/C1 read 1.0099 on the schematic (mdac ratio bench, tt).** The floating summing node drifted about 5.5 uV/ns
 from leakage. The bench steps V_O up and back down and takes the mean.
 
