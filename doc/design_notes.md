@@ -333,8 +333,9 @@ channel does, but it gates the column's move to the drawn mdac.
 The channel bench itself shows the same. With the extracted mdac and the OTA with the short sinks it misses
 linearity at ss_cold (3.63 LSB), with the residues 1.34 mV rms and up to 3.53 mV off their fit of radix and b,
 against 0.01 mV at ff_hot, where every row but ota_input_cm is met (`signoff sim` of a copy of signoff/igula.toml
-with the mdac's layout, channel at ss_cold and ff_hot). The settle bench's final error at ss_cold, -20 C reads the
-same 3.5 mV, so the drawn mdac at ss_cold leaves a static residue error, not only a slower one. The column stays on
+with the mdac's layout, channel at ss_cold and ff_hot). The settle bench's final residue at ss_cold, -20 C is also
+3.5 mV from its ideal after 200 ns (1.4 mV on the schematic), so there the drawn mdac leaves a static residue error
+as well as a slower one. The column stays on
 the mdac's schematic until this is found.
 
 **C2/C1 read 1.0099 on the schematic (mdac ratio bench, tt).** The floating summing node drifted about 5.5 uV/ns
