@@ -102,7 +102,9 @@ findings, and every row of the model and the controller's flow.
 One simulated microsecond of the whole column (about 600 transistors, more with the extracted OTA, and the
 co-simulated controller) takes 80 to 130 s of one core with ngspice 45 at reltol = 1e-3 while the other cores are
 busy, so the 17.75 us channel bench runs for about 25 minutes at each corner (24.9 at most in the run above). Most of a whole sign-off run is the
-30 fpn samples (4.56 us each) and the three channel runs. The channel bench solves with KLU, which takes a third
+30 fpn samples and the three channel runs. Each fpn sample starts from an operating point at full supply and runs
+3.89 us with no idle clocks, about 7.4 minutes of one core in place of 10 for the 4.56 us ramped run (samples 1 and 2,
+design notes). The channel bench solves with KLU, which takes a third
 of the default solver's factor time for the same time points (23.5 against 26.2 CPU minutes at tt, every code the
 same). Three quarters of the time points are steps of 10 to 100 ps in the 6 ns after each rising clock edge, so a run's cost follows the
 number of clocks it simulates; coarser time steps and a looser truncation tolerance moved the figures (design

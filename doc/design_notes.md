@@ -478,3 +478,38 @@ holds an XSPICE device; setting it back to 7 cut 43 to 46% of the CPU time but m
 solved to 1.99631 against 1.9938 and the dark output moved by 1.1 LSB. The OTA input common mode sits about 100 mV
 from VCM through the pair and moves only at each conversion's auto-zero, so the radix follows the number of
 auto-zeros before it, the same slow common-mode recovery as after an overexposed pixel.
+
+**The fpn sample spent 0.7 us of its 4.56 us before the calibration pair (fpn, tt).** It ramped the supplies for
+0.3 us and idled 8 clocks on VCAL, and the CDS waited for its filtered bias. The sample now starts from an
+operating point at full supply (ramp = 0 in the fixture) and the pair starts in clock 0 (IDLE = 0), so the run is
+3.89 us. The operating point is taken in reset, where d_cosim holds every sequencer output low: the converter sits
+in a sampling clock without auto-zero and the CDS holds with S2 closed. The C1 and C2 top plates, the OTA inputs,
+the CMFB control node and the CDS summing node and amplifier input see only capacitors there, so each gets a
+behavioural hint of 1 uS that acts in the operating point only and ends 1 ps into the run, and the latches, the
+bias start-up and both amplifiers get nodesets. ngspice then solves the operating point by dynamic gmin stepping,
+where the ramped deck fell back to a transient operating point. Two traps on the way: with hints alone sample 2
+still fell back (the nodesets fixed it), and with the reset released before any clock edge the sequencer's counter
+stayed unknown and the run never left clock 0, so with ramp = 0 the first rising edge comes at 5 ns, inside the
+reset.
+
+The dark output did not stay put, and the reason is the old start. The figures below are from
+`signoff sim signoff/igula.toml fpn --corner tt --samples 2`, schematic blocks with the extracted OTA, under the
+load of other runs on the machine. Minutes are wall time of one sample.
+
+| Run | Sample | Radix | dark_lsb | output_lsb | dsig_mv | Time points | Minutes |
+|---|---|---|---|---|---|---|---|
+| ramp, 8 idle clocks (f9e0e21) | 1 | 1.99527 | 16.371 | 27.996 | 9.375 | 26 116 | 10.2 |
+| | 2 | 1.99226 | 16.576 | 27.232 | 8.594 | 25 979 | 9.7 |
+| operating point, no idle clock | 1 | 1.99280 | 15.418 | 26.945 | 9.296 | 22 669 | 7.4 |
+| | 2 | 1.99432 | 16.702 | 27.592 | 8.783 | 22 477 | 7.4 |
+| ramp, 32 idle clocks | 1 | 1.99356 | 15.605 | 27.268 | 9.406 | 34 608 | 13.2 |
+| | 2 | 1.99408 | 16.815 | 27.488 | 8.607 | 34 405 | 12.7 |
+| operating point, 8 idle clocks | 1 | 1.99330 | 15.633 | 27.158 | 9.295 | 25 474 | 9.9 |
+| | 2 | 1.99406 | 16.592 | 27.483 | 8.783 | 25 287 | |
+
+With 8 idle clocks after the ramp the pair still runs while the OTA input common mode recovers (the entry above),
+so the radix and the dark output followed the ramp: 32 idle clocks move sample 1 by 0.77 LSB, towards the new
+start. The runs that start settled (the operating point with or without idle clocks, the ramp with 32) agree within
+0.23 LSB on the dark output and 0.0008 on the radix, which is about the size of the KLU change on sample 2 above,
+so the new start takes the figure from the settled column and the old 8-clock start did not. The sigma of two
+samples says little; the 30-sample figure of the CI run (0.354 LSB) is to be remade with the new deck.
