@@ -1,15 +1,10 @@
-* Column fixture shared by the channel, fpn and power benches: supplies, references, clock, column and pixel
+* Column fixture shared by the channel, fpn and gain_ratio benches: supplies, references, clock, column and pixel
 .include ../ip/column.sp
 .include pixel.sp
 
-* supplies from zero, or with ramp = 0 at their full level from the operating point on
-.if (ramp == 0)
-vdd vdd 0 {vdd}
-vhv vddhv 0 {vddhv}
-.else
+* supplies from zero, vdd first
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vhv vddhv 0 pwl(0 0 {ramp} {vddhv})
-.endif
 
 * references, each through 200 ohm
 vrp_source vrp_s 0 0.8
@@ -26,16 +21,9 @@ xr_vrefc vrefc_s vrefc 0 rsil w=0.5u l=14.3u b=0
 xr_vcal vcal_s vcal 0 rsil w=0.5u l=14.3u b=0
 
 * 20 MHz clock and reset, released at the end of the supply ramp
-* With ramp = 0 the first rising edge at 5 ns clears the sequencer, and the reset ends 0.5 ns after it, so the
-* first clock after the operating point is nearly a whole one.
-.if (ramp == 0)
-vclk_source clk_s 0 pulse(0 {vdd} 5n 0.2n 0.2n 24.8n 50n)
-vrst_source rst_n_s 0 pwl(0 0 5.5n 0 5.7n {vdd})
-.else
 vclk_source clk_s 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
-vrst_source rst_n_s 0 pwl(0 0 {ramp} 0 {ramp+0.2n} {vdd})
-.endif
 xr_clk clk_s clk 0 rsil w=0.5u l=14.3u b=0
+vrst_source rst_n_s 0 pwl(0 0 {ramp} 0 {ramp+0.2n} {vdd})
 xr_rst rst_n_s rst_n 0 rsil w=0.5u l=14.3u b=0
 
 * column under test

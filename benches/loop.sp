@@ -96,7 +96,7 @@ xm_ref ib ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u p
 xm_b1 vbt ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 xm_b3 vbref ib vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 xm_dt vbt vbt vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xm_rep vbref vbref vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm_rep vbref vbref vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xm1 foldn inp tail vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xm2 foldp inn tail vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xm_t tail vbt vss vss sg13_lv_nmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
@@ -114,8 +114,8 @@ xb_csn gbn lsn vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u 
 xb_csbn gbn vbt vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm7 outp gnp srcp vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xm8 outn gnn srcn vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xm9 srcp cmgate vss vss sg13_lv_nmos w=7.5u l=0.5u ng=3 as=2.55p ad=2.55p ps=17.04u pd=17.04u
-xm10 srcn cmgate vss vss sg13_lv_nmos w=7.5u l=0.5u ng=3 as=2.55p ad=2.55p ps=17.04u pd=17.04u
+xm9 srcp cmgate vss vss sg13_lv_nmos w=30u l=2u ng=15 as=6p ad=6p ps=38u pd=38u
+xm10 srcn cmgate vss vss sg13_lv_nmos w=30u l=2u ng=15 as=6p ad=6p ps=38u pd=38u
 xc_sfp vss srcp lnp lnp sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 xc_sfbp lnp ib vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xc_csp gnp lnp vss vss sg13_lv_nmos w=0.65u l=2u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u

@@ -50,8 +50,8 @@ module sequencer #(
       first = 1'b1;
       sel_vcal = 1'b1;
     end else if (MODE == 0) begin
-      // The CDS takes the dark pixel in the frame before the dark conversion, as the column does, while the
-      // second conversion of the pair runs.
+      // The CDS takes the dark pixel in the last 20 clocks before the dark conversion, so that its amplifier's
+      // filtered bias has settled (about 1.5 us after the supply ramp).
       pair_start = IDLE;
       cds_start = pair_start + 36;
       s1 = now >= cds_start + 2 && now <= cds_start + 8;

@@ -6,7 +6,7 @@ xm_ref ib ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u p
 xm_b1 vbt ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ 10u into the tail diode
 xm_b3 vbref ib vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 5u into the sink replica
 xm_dt vbt vbt vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ tail diode, 1/6 of the tail
-xm_rep vbref vbref vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ sink replica at the sinks' length and near their density, CMFB reference
+xm_rep vbref vbref vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ sink replica near the sink density, CMFB reference
 
 * input pair and tail
 xm1 foldn inp tail vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ gm/Id 19 at 30u, 570 uS at tt, settles C_AZ in auto-zero
@@ -32,8 +32,8 @@ xb_csbn gbn vbt vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u 
 * n cascodes and sinks
 xm7 outp gnp srcp vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ weak inversion for swing, 0.12 V of saturation at tt
 xm8 outn gnn srcn vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ weak inversion for swing, 0.12 V of saturation at tt
-xm9 srcp cmctl vss vss sg13_lv_nmos w=7.5u l=0.5u ng=3 as=2.55p ad=2.55p ps=17.04u pd=17.04u $ short, so its gate is about Cc and an overload leaves little charge on cmctl
-xm10 srcn cmctl vss vss sg13_lv_nmos w=7.5u l=0.5u ng=3 as=2.55p ad=2.55p ps=17.04u pd=17.04u $ short, so its gate is about Cc and an overload leaves little charge on cmctl
+xm9 srcp cmctl vss vss sg13_lv_nmos w=30u l=2u ng=15 as=6p ad=6p ps=38u pd=38u $ 15u, the falling output slews on it; L 2u for output resistance
+xm10 srcn cmctl vss vss sg13_lv_nmos w=30u l=2u ng=15 as=6p ad=6p ps=38u pd=38u $ 15u, the falling output slews on it; L 2u for output resistance
 
 * n cascode boost: p follower then n common source
 * The follower's body is tied to its source: with the body on vdd its Vsg would pull srcp below

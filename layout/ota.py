@@ -240,10 +240,10 @@ def draw_ota(layout):
         (4, 1, 1, "vbt", "vss", "lsn"),             # xb_sfbn
         (8, 1, 1, "vbt", "vss", "gbn"),             # xb_csbn
     ]
-    sinks = [(3, 0.5, 1, "vbref", "vss", "vbref")]  # xm_rep
+    sinks = [(8, 2, 4, "vbref", "vss", "vbref")]    # xm_rep
     for index in range(3):                          # xm9 and xm10 in thirds, interleaved
-        sinks.append((2.5, 0.5, 1, "cmctl", "vss", "srcp"))
-        sinks.append((2.5, 0.5, 1, "cmctl", "vss", "srcn"))
+        sinks.append((10, 2, 5, "cmctl", "vss", "srcp"))
+        sinks.append((10, 2, 5, "cmctl", "vss", "srcn"))
     cascodes = [
         (15, 0.5, 3, "foldp", "lsp", "vdd"),        # xb_sfp
         (10, 1, 2, "gnp", "srcp", "outp"),          # xm7

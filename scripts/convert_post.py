@@ -15,10 +15,7 @@ LEVELS = 2
 
 def figures(table):
     time = measure.column(table, "time")
-    found = [one for one in measure.conversions(table, THRESHOLD) if not one["vcal"]]
-    complete = [one for one in found if len(one["digits"]) >= 10]
-    if len(complete) < LEVELS:
-        raise measure.MeasureError(f"{len(complete)} complete conversions of the input, {LEVELS} needed")
+    complete = measure.input_conversions(table, THRESHOLD, LEVELS)
     values = {}
     errors = []
     for number, one in enumerate(complete[:LEVELS], start=1):

@@ -120,6 +120,15 @@ def conversions(table, threshold):
     return result
 
 
+def input_conversions(table, threshold, needed, bits=10):
+    """The first needed conversions of the input (no VCAL) that took all their digits."""
+    found = [one for one in conversions(table, threshold) if not one["vcal"]]
+    complete = [one for one in found if len(one["digits"]) >= bits]
+    if len(complete) < needed:
+        raise MeasureError(f"{len(complete)} complete conversions of the input, {needed} needed")
+    return complete[:needed]
+
+
 # Radix
 
 def radix_from_pairs(pairs, start=2.0, steps=20):

@@ -16,10 +16,7 @@ CONVERSIONS = 3
 
 def figures(table):
     time = measure.column(table, "time")
-    found = [one for one in measure.conversions(table, THRESHOLD) if not one["vcal"]]
-    complete = [one for one in found if len(one["digits"]) >= 10]
-    if len(complete) < CONVERSIONS:
-        raise measure.MeasureError(f"{len(complete)} complete conversions, {CONVERSIONS} needed")
+    complete = measure.input_conversions(table, THRESHOLD, CONVERSIONS)
     amp_ends = measure.crossings(time, measure.column(table, "amp"), THRESHOLD, False)
     amp_rises = measure.crossings(time, measure.column(table, "amp"), THRESHOLD, True)
     values = {}

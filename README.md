@@ -102,9 +102,9 @@ findings, and every row of the model and the controller's flow.
 One simulated microsecond of the whole column (about 600 transistors, more with the extracted OTA, and the
 co-simulated controller) takes 80 to 130 s of one core with ngspice 45 at reltol = 1e-3 while the other cores are
 busy, so the 17.75 us channel bench runs for about 25 minutes at each corner (24.9 at most in the run above). Most of a whole sign-off run is the
-30 fpn samples and the three channel runs. Each fpn sample starts from an operating point at full supply and runs
-3.89 us with no idle clocks, about 7.4 minutes of one core in place of 10 for the 4.56 us ramped run (samples 1 and 2,
-design notes). The channel bench solves with KLU, which takes a third
+30 fpn samples (4.56 us each, from a supply ramp) and the three channel runs. A start from an operating point at
+full supply ran 3.89 us a sample, but 3 of 30 samples found no operating point in a whole CI run, so it is not used
+(design notes). The channel bench solves with KLU, which takes a third
 of the default solver's factor time for the same time points (23.5 against 26.2 CPU minutes at tt, every code the
 same). Three quarters of the time points are steps of 10 to 100 ps in the 6 ns after each rising clock edge, so a run's cost follows the
 number of clocks it simulates; coarser time steps and a looser truncation tolerance moved the figures (design
@@ -200,7 +200,7 @@ capacitance and one row on the block alone, and both pass on their own.
 
 | Block | Size | Drawn as |
 |---|---|---|
-| ota | 86.1 x 132.2 um | interdigitated input pair and tail (ABBA), common-centroid pMOS fold sources, sinks interleaved in thirds, mirror-symmetric CMFB and load capacitors, Metal3 channel tracks under each row joined by Metal5 spines |
+| ota | 97.2 x 131.2 um | interdigitated input pair and tail (ABBA), common-centroid pMOS fold sources, sinks interleaved in thirds, mirror-symmetric CMFB and load capacitors, Metal3 channel tracks under each row joined by Metal5 spines |
 | mdac | 254.2 x 196.7 um | C1 and C2 of both sides on the diagonals of a 2 x 2 core in a 4 x 4 array with a ring of 12 dummies, each side's C_AZ as two stacked units beside the array, summing switches in a cluster under the array with the N half mirrored from the P half, plates on a lower track for the nMOS and an upper one for the pMOS, outputs on spaced tracks |
 
 The channel benches simulate the extracted OTA and still the mdac's schematic, because the drawn mdac slows the

@@ -405,6 +405,11 @@ reason is the higher output common mode there, which leaves the pMOS fold and ca
 and the sinks themselves sit at 0.11 V of drain, near the edge of saturation, which may also be why their replica
 tracks them poorly over corners.
 
+The short sinks did not survive a whole CI run (clean clone of 8a5b681): the settle bench found no operating point
+at tt and -20 C (transient operating point, time step too small) and the startup bench stopped at 1.73 us at ff_hot
+and -20 C on a time step too small at vrp_f. Neither bench failed with the 30u/2u sinks, so the column went back to
+them, and the short sinks wait until both runs are mended.
+
 ## Converter timing
 
 **The first channel run rejected its calibration (channel, tt).** With d1 forced to 0 the tail read
@@ -585,3 +590,7 @@ start. The runs that start settled (the operating point with or without idle clo
 0.23 LSB on the dark output and 0.0008 on the radix, which is about the size of the KLU change on sample 2 above,
 so the new start takes the figure from the settled column and the old 8-clock start did not. The sigma of two
 samples says little; the 30-sample figure of the CI run (0.354 LSB) is to be remade with the new deck.
+
+In the whole CI run that followed (clean clone of 8a5b681) 3 of the 30 samples (5, 10 and 14) found no operating
+point: the hinted solve failed, and the transient fallback, which the ramped deck could always take from zero
+supplies, failed at full supply. The fpn bench went back to the ramped start with 8 idle clocks.
