@@ -480,7 +480,8 @@ kept, so only the findings that decided them are given here.
        output common mode multiplied by about 1 + Cg/2Cc plus the loop's own term, about 15 with the 30u/2u
        sinks, so a few millivolts of replica error undo the reset.
      - blocking
-     - Not built. The sinks were shortened instead (7.5u/0.5u), which takes Cg/2Cc from about 15 to about 1.
+     - Not built. Shortened sinks (7.5u/0.5u), which take Cg/2Cc from about 15 to about 1, were built instead
+       and taken back after a whole CI run (signoff/pending).
      - signoff/pending, ota_input_cm (attempt 2)
    * - E3
      - The order in which the cmctl and output resets release sets the charge left on cmctl, and the plan has
@@ -497,4 +498,4 @@ kept, so only the findings that decided them are given here.
        CMFB capacitors, was built.
      - overload bench (`make overload`), design notes; signoff/pending, ota_input_cm (attempt 3)
 
-With the shorter sinks the multiplier of E1 is near 1, so a reset of cmctl could be reviewed again on that basis.
+With shorter sinks the multiplier of E1 is near 1, so a reset of cmctl could be reviewed again on that basis.
