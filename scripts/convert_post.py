@@ -18,7 +18,7 @@ def figures(table):
     complete = measure.input_conversions(table, THRESHOLD, LEVELS)
     values = {}
     errors = []
-    for number, one in enumerate(complete[:LEVELS], start=1):
+    for number, one in enumerate(complete, start=1):
         # x is read 2 ns before the first amplifying clock, after the tie has opened
         amp_rises = measure.crossings(time, measure.column(table, "amp"), THRESHOLD, True)
         sampled = amp_rises[amp_rises > one["start"]]

@@ -21,7 +21,7 @@ def figures(table):
     amp_rises = measure.crossings(time, measure.column(table, "amp"), THRESHOLD, True)
     values = {}
     deviations = []
-    for number, one in enumerate(complete[:CONVERSIONS]):
+    for number, one in enumerate(complete):
         end = complete[number + 1]["start"] if number + 1 < CONVERSIONS else time[-1]
         ends = amp_ends[(amp_ends > one["start"]) & (amp_ends <= end)]
         common = (measure.value_at(time, measure.column(table, "ota_inp"), ends - 2e-9)
