@@ -21,8 +21,8 @@ build/rtl/igula_ctrl.vvp: rtl/igula_ctrl.sv Makefile
 	$(IVERILOG) -g2012 -P igula_ctrl.PAIRS=2 -P igula_ctrl.IDLE_CLOCKS=$(IDLE_CLOCKS) -o $@ $<
 
 # bench sequencers of the short runs
-# The fpn run idles only 8 clocks: it is repeated for every mismatch sample.
-SEQUENCE_fpn := -P sequencer.MODE=0 -P sequencer.IDLE=8
+# The fpn run idles as long as the channel bench, so that its dark conversion sees a settled common mode.
+SEQUENCE_fpn := -P sequencer.MODE=0 -P sequencer.IDLE=32
 SEQUENCE_power := -P sequencer.MODE=1 -P sequencer.IDLE=32
 SEQUENCE_convert := -P sequencer.MODE=2 -P sequencer.IDLE=16
 

@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 
 // Bench sequencer for the short runs. It plays a fixed program of converter clocks in place of the controller,
-// so a run needs no full calibration: the fpn program takes a dark CDS, one calibration pair and one dark
-// conversion; the power program runs three frames as the controller does, a CDS and a conversion each; the
-// convert program converts the converter's input at gain one, one conversion a frame, with no CDS.
+// so a run needs no calibration: the fpn program runs one frame that converts VCAL while the CDS takes a dark
+// pixel, then converts the dark level; the power program runs three frames as the controller does, a CDS and a
+// conversion each; the convert program converts the converter's input at gain one, one conversion a frame, with
+// no CDS.
 module sequencer #(
     parameter int MODE = 0,  // 0: fpn, 1: power, 2: convert
     parameter int IDLE = 32  // idle clocks on VCAL after reset
@@ -31,7 +32,7 @@ module sequencer #(
     return now >= begin_at && now < begin_at + 2 * cycles;
   endfunction
 
-  int now, cds_start, pair_start;
+  int now, cds_start;
   always_comb begin
     now = int'(clock);
     amp = 1'b0;
@@ -50,21 +51,16 @@ module sequencer #(
       first = 1'b1;
       sel_vcal = 1'b1;
     end else if (MODE == 0) begin
-      // The CDS takes the dark pixel in the last 20 clocks before the dark conversion, so that its amplifier's
-      // filtered bias has settled (about 1.5 us after the supply ramp).
-      pair_start = IDLE;
-      cds_start = pair_start + 36;
+      // one frame that converts VCAL while the CDS takes the dark pixel, then the dark conversion
+      cds_start = IDLE;
       s1 = now >= cds_start + 2 && now <= cds_start + 8;
-      s2 = now >= cds_start + 13 && now <= pair_start + 56;
-      if (inside_conversion(now, pair_start, 14) || inside_conversion(now, pair_start + 28, 14)) begin
-        amp = now[0];
-        first = (now - pair_start) % 28 < 2;
+      s2 = now >= cds_start + 13 && now <= cds_start + 20;
+      amp = now[0];
+      if (inside_conversion(now, cds_start, 10)) begin
+        first = now < cds_start + 2;
         sel_vcal = 1'b1;
-        force_en = (now - pair_start) % 28 == 2 || (now - pair_start) % 28 == 3;
-        force_d = force_en && now >= pair_start + 28;
-      end else if (inside_conversion(now, pair_start + 56, 10)) begin
-        amp = now[0];
-        first = now < pair_start + 58;
+      end else if (inside_conversion(now, cds_start + 20, 10)) begin
+        first = now < cds_start + 22;
       end
     end else if (MODE == 2) begin
       amp = now[0];

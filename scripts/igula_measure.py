@@ -174,16 +174,17 @@ def recursion_fit(records, vr=0.4):
     return solution[0], solution[1], solution[2], targets - rows @ solution
 
 
-def held_residues(table, conversion, threshold):
+def held_residues(table, conversion, threshold, count=None):
     """Differential residue 1 ns before phx falls in the sampling clock after each amplifying clock of a conversion.
 
-    The clock after the last amplifying clock already samples the next input, so the last residue is not held."""
+    The clock after the last amplifying clock already samples the next input, so the last residue is not held.
+    With count, the first count residues are read whatever the digits say."""
     time = column(table, "time")
     amp_ends = crossings(time, column(table, "amp"), threshold, False)
     phx_falls = crossings(time, column(table, "xcol.phx"), threshold, False)
     residue = column(table, "xcol.outp") - column(table, "xcol.outn")
     held = []
-    for end in amp_ends[amp_ends > conversion["start"]][: len(conversion["digits"]) - 1]:
+    for end in amp_ends[amp_ends > conversion["start"]][: len(conversion["digits"]) - 1 if count is None else count]:
         after = phx_falls[phx_falls > end]
         if not len(after) or after[0] - end > 60e-9:
             break

@@ -18,7 +18,7 @@ class Recorder:
         self.rows = []
         self.state = {name: 0.0 for name in ("amp", "first", "sel_vcal", "force_en", "force_d", "d_hi", "d_lo",
                                              "s1", "s2", "valid", "xcol.ota_inp", "xcol.ota_inn", "col",
-                                             "vo", "vrefa", "xcol.phx", "xcol.outp", "xcol.outn")}
+                                             "vo", "xcol.vo", "vrefa", "vcal", "xcol.phx", "xcol.outp", "xcol.outn")}
         self.state.update({f"code{bit}": 0.0 for bit in range(10)})
         self.state["col"] = 1.6
         self.state["xcol.ota_inp"] = self.state["xcol.ota_inn"] = 0.6
@@ -86,32 +86,56 @@ def play_attempt(recorder, b):
         play_forced(recorder, b, 1)
 
 
-def test_fpn_figures_use_the_samples_own_radix():
-    b = 0.985
+def fpn_run(dark_x, b=1.0, offset=0.0, dark_cycles=2, vcal=True):
+    """A VCAL conversion while the CDS takes a pixel of 10 mV dSIG, then the dark conversion's first cycles."""
     recorder = Recorder()
-    recorder.clock()
-    play(recorder, convert(0.5, b, 14, force=0), vcal=True, force=0)
+    recorder.clock(s1=1.2, vrefa=VR, vcal=0.9)
+    digits, residues = convert(0.5, b, 3, errors={})
+    play(recorder, digits, vcal=vcal, residues=[residue + offset for residue in residues])
     recorder.clock(s1=1.2)
     recorder.clock(s1=0.0, col=1.6)
-    recorder.clock(s2=1.2, col=1.59)
-    play(recorder, convert(0.5, b, 14, force=1), vcal=True, force=1)
-    dark_x = 0.0125 + measure.CDS_GAIN * 0.01
-    play(recorder, convert(dark_x, b, 10))
+    recorder.clock(s2=1.2, col=1.59, **{"xcol.vo": VR + dark_x})
+    digits, residues = convert(dark_x, b, dark_cycles, errors={})
+    play(recorder, digits, residues=[residue + offset for residue in residues], tail=dark_cycles > 1)
     recorder.clock(s2=0.0)
     recorder.clock()
-    found = fpn_post.figures(recorder.table())
-    assert found["radix"] == pytest.approx(1 + b, rel=3e-4)
-    # the dark pixel's own 10 mV is taken off, so the column reads close to code 16
-    assert found["dark_lsb"] == pytest.approx(16, abs=1.0)
-    assert found["output_lsb"] == pytest.approx(16 + measure.CDS_GAIN * 0.01 / measure.LSB_V, abs=1.0)
+    return recorder.table()
 
 
-def test_fpn_refuses_a_run_without_a_pair():
+DARK_X = 0.0125 + measure.CDS_GAIN * 0.01
+
+
+def test_fpn_dark_output_takes_off_the_pixels_own_signal_whatever_b():
+    found = fpn_post.figures(fpn_run(DARK_X, b=0.985))
+    assert found["b"] == pytest.approx(0.985, rel=1e-6)
+    assert found["dsig_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert found["output_lsb"] == pytest.approx(16 + measure.CDS_GAIN * 0.01 / measure.LSB_V, abs=0.01)
+    assert found["dark_lsb"] == pytest.approx(16, abs=0.01)
+
+
+@pytest.mark.parametrize("offset", [1e-3, -2e-3])
+def test_fpn_dark_output_keeps_a_converter_offset_of_either_sign(offset):
+    found = fpn_post.figures(fpn_run(DARK_X, b=0.99, offset=offset))
+    assert found["offset_mv"] == pytest.approx(offset * 1e3, abs=1e-6)
+    assert found["dark_lsb"] == pytest.approx(16 + 512 * offset / (0.99 * VR), abs=0.01)
+
+
+def test_fpn_refuses_a_dark_conversion_cut_before_its_first_residue():
+    with pytest.raises(measure.MeasureError, match="first residue"):
+        fpn_post.figures(fpn_run(DARK_X, dark_cycles=1))
+
+
+def test_fpn_refuses_a_run_without_vcal_before_the_dark_level():
+    with pytest.raises(measure.MeasureError, match="VCAL"):
+        fpn_post.figures(fpn_run(DARK_X, vcal=False))
+
+
+def test_fpn_refuses_a_run_without_a_dark_conversion():
     recorder = Recorder()
     recorder.clock()
-    play(recorder, convert(0.1, 1.0, 10))
+    play(recorder, convert(0.5, 1.0, 10), vcal=True)
     recorder.clock()
-    with pytest.raises(measure.MeasureError, match="calibration pair"):
+    with pytest.raises(measure.MeasureError, match="dark conversion"):
         fpn_post.figures(recorder.table())
 
 
