@@ -4,7 +4,7 @@
 // so a run needs no calibration: the fpn program runs one frame that converts VCAL while the CDS takes a dark
 // pixel, then converts the dark level; the power program runs three frames as the controller does, a CDS and a
 // conversion each; the convert program converts the converter's input at gain one, one conversion a frame, with
-// no CDS.
+// no CDS. As in the controller, the CDS rests in reset (s1 high) while no pixel is held.
 module sequencer #(
     parameter int MODE = 0,  // 0: fpn, 1: power, 2: convert
     parameter int IDLE = 32  // idle clocks on VCAL after reset
@@ -50,6 +50,7 @@ module sequencer #(
       amp = now[0];
       first = 1'b1;
       sel_vcal = 1'b1;
+      s1 = 1'b1;
     end else if (MODE == 0) begin
       // one frame that converts VCAL while the CDS takes the dark pixel, then the dark conversion
       cds_start = IDLE;

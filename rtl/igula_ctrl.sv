@@ -215,7 +215,7 @@ module igula_ctrl #(
       cal_request <= 1'b0;
       cal_seen <= 1'b0;
       pixel_pending <= 1'b0;
-      s1 <= 1'b0;
+      s1 <= 1'b1;
       s2 <= 1'b0;
       cal_done <= 1'b0;
       cal_fail <= 1'b0;
@@ -284,13 +284,15 @@ module igula_ctrl #(
       if (converting) step <= conversion_end ? 5'd0 : step + 5'd1;
 
       // CDS switches of a pixel frame; S2 holds V_O until the next input sampling ends
+      // Outside pixel frames the CDS rests in reset unless V_O holds a pixel. A CDS left in hold since power-up
+      // rails V_O, and its first reset then samples a gain-boost node that is still recovering.
       if (converting && kind == KIND_PIXEL) begin
         s1 <= step >= 5'd1 && step < 5'd8;
         if (step == 5'd0) s2 <= 1'b0;
         if (step == 5'd12) s2 <= 1'b1;
         if (step == 5'd19) pixel_pending <= 1'b1;
       end else begin
-        s1 <= 1'b0;
+        s1 <= !pixel_pending;
       end
 
       case (state)

@@ -157,12 +157,13 @@ References come from outside through about 200 ohm each.
 A frame is 20 clocks (1 us) and begins at a rising clock edge where start is high, once cal_done or cal_fail is
 set. In each frame the converter converts the V_O held from the previous frame while the CDS takes the next pixel,
 so the first frame after calibration carries no code (it converts VCAL, which keeps the converter in range). The pixel's RST and TX are the sensor's and must keep to this
-table, counted in clocks from the frame's first edge.
+table, counted in clocks from the frame's first edge. Outside frames the CDS rests in reset (S1 closed) unless V_O
+holds a pixel that waits for the next start, and a CAL request drops such a pixel without a valid code.
 
 | Event | Clocks |
 |---|---|
 | input sampling of the previous pixel's V_O | 0 |
-| S1 closed (reset level and amplifier offset stored) | 2 to 8 |
+| S1 closed (reset level and amplifier offset stored) | 2 to 8, and every clock while no pixel is held |
 | RST pulse allowed | 2 to 8, ending at least one clock before S1 opens |
 | TX pulse allowed | 9 to 12, starting at least 10 ns after edge 9 |
 | S2 closed (C_A2 in feedback, V_O follows the transfer, settles and is held) | 9 to the end of clock 1 of the next frame |
