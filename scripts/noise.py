@@ -7,7 +7,11 @@ amplifier is held in the connection of the phase whose noise gets sampled, its o
 dSIG at the pixel: through the CDS gain of 31/32, and at gain two through G = 2 of the input step. The auto-zero
 term is the .noise of the voltage across both C_AZ at the end of the cycle-1 sampling clock, so it holds the
 switches' kT/C and the OTA's own noise, times 1.55 at gain two. The CDS amplifier's term counts twice, once for
-the sample at S1 opening and once for the input sampling."""
+the sample at S1 opening and once for the input sampling.
+
+The column line is fed as the pixel feeds it: through the bench pixel's own output resistance at the column
+current, found by an operating point and a 1 kHz AC run of the pixel at its reset level, but noiseless, so that
+the pixel's noise stays out."""
 
 import math
 import os
@@ -56,11 +60,10 @@ xbias ib_ota ib_cds ib_col vdd vddhv 0 bias
 # (summing nodes, the CMFB control node) get their operating point through 1 G, which adds nothing above a
 # kilohertz. The phases are listed as rst smp az ser tie phx phs t1x pha pa1.
 CIRCUIT = """
-vpix pix_s 0 1.6
-xr_pix pix_s pix 0 rsil w=0.5u l=14.3u b=0
+{column}
 vhi_hv hi_hv 0 {{vddhv}}
 vlo_hv lo_hv 0 0
-xcds pix vrefc lo_hv vo ib_cds ib_col vdd vddhv 0 cds
+xcds pix vrefc {s1} vo ib_cds ib_col vdd vddhv 0 cds
 xmdac vo vrefa vcal vrp vrn vcm outp outn ota_inp ota_inn {phases}
 + hi lo lo lo lo lo d_hi d_lo vdd 0 mdac
 xota ota_inp ota_inn outp outn vcm ib_ota {phx} {pha} vdd 0 ota
@@ -78,15 +81,42 @@ rcm cmset xota.cmctl 1g
 bheld held 0 v = v(ota_inn) - v(xmdac.azp) - v(ota_inp) + v(xmdac.azn)
 """
 
-AMPLIFYING = CIRCUIT.format(phases="lo lo lo hi lo lo lo hi hi hi", phx="lo", pha="hi")
-SAMPLING = CIRCUIT.format(phases="lo hi hi lo hi hi lo hi lo lo", phx="hi", pha="lo")
+AMPLIFYING = dict(phases="lo lo lo hi lo lo lo hi hi hi", phx="lo", pha="hi", s1="lo_hv")
+SAMPLING = dict(phases="lo hi hi lo hi hi lo hi lo lo", phx="hi", pha="lo", s1="lo_hv")
+
+# the bench pixel at its reset level, with the column's own load
+PIXEL = """
+.include "{pixel}"
+vpixel pix_pixel pix 0
+xpixel pix_pixel pd lo_hv lo_hv hi_hv vddhv 0 pixel
+rpd pd 0 1g
+iprobe 0 pix dc 0 ac 1
+"""
+
+# the column line through the pixel's output resistance, noiseless
+FEED = """
+vpix pix_s 0 {level}
+rpix pix_s pix {resistance} noisy=0
+"""
+
+PIXEL_CONTROL = """
+.control
+set num_threads=1
+op
+print v(pix) i(vpixel)
+ac lin 1 1k 1k
+let resistance = mag(v(pix))
+print resistance
+.endc
+.end
+"""
 
 NOISE = """
 .control
 set num_threads=1
 option sparse
 noise v({plus}{minus}) vvrp dec 20 {start} 10g
-setplot noise2
+{write}setplot noise2
 let total = onoise_total
 print total
 .endc
@@ -94,22 +124,48 @@ print total
 """
 
 
-def deck(body, plus, minus="", start="1k"):
+def deck(body, control):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     return "\n".join([f"Igula noise", f'.include "{header}"', f'.include "{netlist}"', SUPPLIES, REFERENCES, body,
-                      NOISE.format(plus=plus, minus=f",{minus}" if minus else "", start=start)])
+                       control])
 
 
-def run(name, text, folder):
+def noise_deck(body, plus, minus="", start="1k", table=None):
+    """A .noise deck; with table, the output spectrum is also written to that file."""
+    write = f"setplot noise1\nwrdata {table} onoise_spectrum\n" if table else ""
+    return deck(body, NOISE.format(plus=plus, minus=f",{minus}" if minus else "", start=start, write=write))
+
+
+def simulate(name, text, folder, expected):
+    """Run one deck; the values printed under the expected names, or an error if any is missing."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=900)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    found = re.search(r"^total\s*=\s*(\S+)", done.stdout, re.M)
-    if done.returncode != 0 or not found or re.search(r"^Error", done.stdout + done.stderr, re.M):
-        raise RuntimeError(f"the .noise run {name} failed; see {folder / (name + '.log')}")
-    return float(found[1])
+    values = {}
+    for key in expected:
+        found = re.search(rf"^{re.escape(key)}\s*=\s*(\S+)", done.stdout, re.M)
+        if found:
+            values[key] = float(found[1])
+    if done.returncode != 0 or len(values) < len(expected) or re.search(r"^Error", done.stdout + done.stderr, re.M):
+        raise RuntimeError(f"the run {name} failed; see {folder / (name + '.log')}")
+    return values
+
+
+def run(name, text, folder):
+    return simulate(name, text, folder, ["total"])["total"]
+
+
+def column_feed(folder):
+    """Thevenin level and output resistance of the bench pixel at its reset level, loaded by the column."""
+    pixel = pathlib.Path(__file__).resolve().parent.parent / "benches" / "pixel.sp"
+    body = CIRCUIT.format(column=PIXEL.format(pixel=pixel), **SAMPLING)
+    found = simulate("pixel", deck(body, PIXEL_CONTROL), folder, ["v(pix)", "i(vpixel)", "resistance"])
+    if not 1e3 < found["resistance"] < 1e5 or found["i(vpixel)"] <= 0:
+        raise RuntimeError(f"the pixel gives {found['resistance']:.4g} ohm at {found['i(vpixel)']:.4g} A")
+    level = found["v(pix)"] + found["i(vpixel)"] * found["resistance"]
+    return FEED.format(level=f"{level:.6g}", resistance=f"{found['resistance']:.6g}"), found["resistance"]
 
 
 def capacitor_area(netlist, subcircuit, prefix):
@@ -152,9 +208,13 @@ def main():
     c2 = capacitor_area(netlist, "mdac", "xc2p") * per_um2
     c_a1 = capacitor_area(netlist, "cds", "xca1_") * per_um2
 
-    ota_amplifying = run("ota_amplifying", deck(AMPLIFYING, "outp", "outn", start=AUTO_ZERO_CORNER), folder)
-    ota_auto_zero = run("ota_auto_zero", deck(SAMPLING, "held", start=AUTO_ZERO_CORNER), folder)
-    cds_amplifier = run("cds_amplifier", deck(SAMPLING, "vo", start=CDS_CORNER), folder)
+    feed, resistance = column_feed(folder)
+    print(f"pixel_kohm = {resistance / 1e3:.4g}")
+    amplifying = CIRCUIT.format(column=feed, **AMPLIFYING)
+    sampling = CIRCUIT.format(column=feed, **SAMPLING)
+    ota_amplifying = run("ota_amplifying", noise_deck(amplifying, "outp", "outn", start=AUTO_ZERO_CORNER), folder)
+    ota_auto_zero = run("ota_auto_zero", noise_deck(sampling, "held", start=AUTO_ZERO_CORNER), folder)
+    cds_amplifier = run("cds_amplifier", noise_deck(sampling, "vo", start=CDS_CORNER), folder)
 
     # each term referred to dSIG, in volts rms
     terms = {
@@ -174,6 +234,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RuntimeError, KeyError, subprocess.TimeoutExpired) as error:
+    except (RuntimeError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"noise: {error}", file=sys.stderr)
         sys.exit(1)
