@@ -93,9 +93,20 @@ xd1c fb g1b fb vss sg13_hv_nmos w=0.25u l=0.45u ng=1 as=0.085p ad=0.085p ps=1.18
 
 * column load, 25 uA from the 10 uA on ib_col
 xmcd ib_col ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Vgs about 0.9 V at 10 uA
-xmcl1 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of xmcd, Vdsat about 0.3 V at the lowest column level
-xmcl2 pix ib_col vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmcl3 pix ib_col vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half unit, so the follower recovers from the sampling kick within the sub-phase at ss_cold
+xmcl1 pix load_gate vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of xmcd, Vdsat about 0.3 V at the lowest column level
+xmcl2 pix load_gate vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcl3 pix load_gate vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half unit, so the follower recovers from the sampling kick within the sub-phase at ss_cold
+
+* load gate filtered, and held while the CDS samples
+* The noise current of ib_col and of the diode, mirrored 2.5 times into the follower's 6 to 8 kohm, would reach
+* V_O above what the CDS cancels. The gate follows the diode through a 0.3 us low-pass while S1 is closed and is
+* held from the reset sample to the next input sampling, so its noise is the same in both samples. The low-pass
+* must stay slow against the column line's own 20 to 45 ns, or the reset sample catches noise that the held gate
+* no longer has.
+xrlg ib_col load_filter vss rhigh w=0.5u l=11.5u b=1 $ about 75 kohm, 0.3 us with xclg, so the gate settles in the 64 idle clocks
+xmlg load_gate g1 load_filter vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdlg load_gate g1b load_gate vss sg13_hv_nmos w=0.25u l=0.45u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u $ half of xmlg, takes back its charge
+xclg load_gate vss cap_cmim w=51.6u l=51.6u $ 4 pF, so the share of the filter's kT/C that the line has not followed at the reset sample stays near 35 uV
 
 * output clamp
 * vo drives only the sensor's gate, because any current drawn from vo near the top of the range costs the

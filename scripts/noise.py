@@ -11,7 +11,9 @@ the sample at S1 opening and once for the input sampling.
 
 The column line is fed as the pixel feeds it: through the bench pixel's own output resistance at the column
 current, found by an operating point and a 1 kHz AC run of the pixel at its reset level, but noiseless, so that
-the pixel's noise stays out."""
+the pixel's noise stays out. The column load's gate is held from S1 opening on, so its noise is frozen for both
+samples, except what the column line has not followed yet when S1 opens: that term is the gate's noise with S1
+closed, weighted by the part of its transfer to the column line that the column's own pole leaves out."""
 
 import math
 import os
@@ -19,6 +21,8 @@ import pathlib
 import re
 import subprocess
 import sys
+
+import numpy as np
 
 BOLTZMANN = 1.380649e-23
 CDS_GAIN = 31 / 32
@@ -75,6 +79,7 @@ rinn ota_inn outp 1g
 rinp ota_inp outn 1g
 rsum xcds.sum vrefc 1g
 rainn xcds.ainn vrefc 1g
+rgate xcds.load_gate xcds.load_filter 1g
 bcm cmset 0 v = v(xota.vbref) + (v(outp) + v(outn)) / 2 - v(vcm)
 rcm cmset xota.cmctl 1g
 * voltage held across both C_AZ when the auto-zero opens
@@ -83,6 +88,7 @@ bheld held 0 v = v(ota_inn) - v(xmdac.azp) - v(ota_inp) + v(xmdac.azn)
 
 AMPLIFYING = dict(phases="lo lo lo hi lo lo lo hi hi hi", phx="lo", pha="hi", s1="lo_hv")
 SAMPLING = dict(phases="lo hi hi lo hi hi lo hi lo lo", phx="hi", pha="lo", s1="lo_hv")
+RESET = dict(SAMPLING, s1="hi_hv")
 
 # the bench pixel at its reset level, with the column's own load
 PIXEL = """
@@ -107,6 +113,16 @@ print v(pix) i(vpixel)
 ac lin 1 1k 1k
 let resistance = mag(v(pix))
 print resistance
+.endc
+.end
+"""
+
+TRANSFER_CONTROL = """
+.control
+set num_threads=1
+ac dec 20 1k 10g
+let transfer = v(pix) / v(xcds.load_gate)
+wrdata {table} real(transfer) imag(transfer)
 .endc
 .end
 """
@@ -157,6 +173,16 @@ def run(name, text, folder):
     return simulate(name, text, folder, ["total"])["total"]
 
 
+def read_table(path, columns):
+    """Columns of a wrdata file: the first is the frequency, then each value column once."""
+    if not path.is_file():
+        raise RuntimeError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] < 2 * columns:
+        raise RuntimeError(f"{path} holds no table of {columns} columns")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
 def column_feed(folder):
     """Thevenin level and output resistance of the bench pixel at its reset level, loaded by the column."""
     pixel = pathlib.Path(__file__).resolve().parent.parent / "benches" / "pixel.sp"
@@ -166,6 +192,29 @@ def column_feed(folder):
         raise RuntimeError(f"the pixel gives {found['resistance']:.4g} ohm at {found['i(vpixel)']:.4g} A")
     level = found["v(pix)"] + found["i(vpixel)"] * found["resistance"]
     return FEED.format(level=f"{level:.6g}", resistance=f"{found['resistance']:.6g}"), found["resistance"]
+
+
+def frozen_gate_residue(feed, folder):
+    """What the column line has not followed of the load gate's noise when S1 opens, in volts rms.
+
+    The line shows the gate's noise through T(f); the held gate gives T(0) times the noise at that instant. The
+    difference, T(f) - T(0), is left in the reset sample alone."""
+    body = CIRCUIT.format(column=feed, **RESET)
+    run("gate_noise", noise_deck(body, "xcds.load_gate", table="gate_noise.txt"), folder)
+    frequency, (spectrum,) = read_table(folder / "gate_noise.txt", 1)
+    probe = body + "\nigate 0 xcds.load_gate dc 0 ac 1\n"
+    path = folder / "gate_transfer.sp"
+    path.write_text(deck(probe, TRANSFER_CONTROL.format(table="gate_transfer.txt")))
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=900)
+    (folder / "gate_transfer.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"^Error", done.stdout + done.stderr, re.M):
+        raise RuntimeError(f"the run gate_transfer failed; see {folder / 'gate_transfer.log'}")
+    points, (real, imag) = read_table(folder / "gate_transfer.txt", 2)
+    if len(points) != len(frequency) or not np.allclose(points, frequency, rtol=1e-6):
+        raise RuntimeError("the gate's noise and transfer runs have different frequency points")
+    transfer = real + 1j * imag
+    left = np.abs(transfer - transfer[0]) ** 2
+    return math.sqrt(np.trapezoid(spectrum ** 2 * left, frequency))
 
 
 def capacitor_area(netlist, subcircuit, prefix):
@@ -215,11 +264,13 @@ def main():
     ota_amplifying = run("ota_amplifying", noise_deck(amplifying, "outp", "outn", start=AUTO_ZERO_CORNER), folder)
     ota_auto_zero = run("ota_auto_zero", noise_deck(sampling, "held", start=AUTO_ZERO_CORNER), folder)
     cds_amplifier = run("cds_amplifier", noise_deck(sampling, "vo", start=CDS_CORNER), folder)
+    column_load = frozen_gate_residue(feed, folder)
 
     # each term referred to dSIG, in volts rms
     terms = {
         "cds_ktc": math.sqrt(2 * kt / c_a1),
         "cds_amp": math.sqrt(2) * cds_amplifier / CDS_GAIN,
+        "column_load": column_load,
         "sampling_ktc": math.sqrt(2 * kt / (c1 + c2)) / CDS_GAIN,
         "auto_zero": AUTO_ZERO_FACTOR * ota_auto_zero / CDS_GAIN,
         "ota_amp": ota_amplifying / RADIX / CDS_GAIN,

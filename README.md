@@ -158,7 +158,9 @@ A frame is 20 clocks (1 us) and begins at a rising clock edge where start is hig
 set. In each frame the converter converts the V_O held from the previous frame while the CDS takes the next pixel,
 so the first frame after calibration carries no code (it converts VCAL, which keeps the converter in range). The pixel's RST and TX are the sensor's and must keep to this
 table, counted in clocks from the frame's first edge. Outside frames the CDS rests in reset (S1 closed) unless V_O
-holds a pixel that waits for the next start, and a CAL request drops such a pixel without a valid code.
+holds a pixel that waits for the next start, and a CAL request drops such a pixel without a valid code. The column
+load's gate follows its bias through a 0.3 us low-pass while S1 is closed and is held while S1 is open, so the
+load's bias noise is the same in the reset and the signal sample.
 
 | Event | Clocks |
 |---|---|
