@@ -115,11 +115,14 @@ def figures(table):
     s2 = measure.column(table, "s2")
     col = measure.column(table, "col")
     reset_times = measure.crossings(time, s1, THRESHOLD, False)
+    closes = measure.crossings(time, s1, THRESHOLD, True)
     signal_times = measure.crossings(time, s2, THRESHOLD, False)
     levels = []
     for reset_time in reset_times:
+        # S1 also opens for clocks 0 and 1 of the first frame after a rest in reset, and closes again before any
+        # signal is taken
         after = signal_times[signal_times > reset_time]
-        if len(after):
+        if len(after) and not np.any((closes > reset_time) & (closes < after[0])):
             reset_level = measure.value_at(time, col, reset_time - 1e-9)
             signal_level = measure.value_at(time, col, after[0] - 1e-9)
             levels.append(reset_level - signal_level)

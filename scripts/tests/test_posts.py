@@ -298,6 +298,10 @@ def pixel_run(codes):
     recorder = Recorder()
     recorder.clock()
     play_attempt(recorder, 0.99)
+    # the CDS rests in reset after calibration and opens S1 for two clocks as the first frame starts
+    recorder.clock(s1=1.2, col=1.61)
+    recorder.clock(s1=0.0)
+    recorder.clock(s1=0.0)
     for dsig, code in zip(LEVELS_V, codes):
         play_pixel(recorder, dsig, code)
     return channel_post.figures(recorder.table())
