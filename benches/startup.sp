@@ -42,9 +42,10 @@ xld lota_d lcds_d lcol_d vdd_d vddhv_d 0 loads
 
 .include ../ip/column.sp
 
-* Whole columns with 1 us ramps, e: vdd first, f: vddhv first. The controller is held in reset and drives every
-* converter control pin low, and no clock runs: the CDS amplifier has no feedback, and only the power-good and
-* the clamp keep V_O off the 1.2 V switches. No pixel row is selected, so only the column load holds the line.
+* Whole columns with 1 us ramps, e: vdd first, f: vddhv first. The controller is held in reset, which drives s1
+* high and every converter control pin low, and no clock runs: until the power-good lets S1 close, the CDS
+* amplifier has no feedback, and only the power-good and the clamp keep V_O off the 1.2 V switches. No pixel row is
+* selected, so only the column load holds the line.
 vdde vdd_e 0 pwl(0 0 1u {vdd})
 vhve vddhv_e 0 pwl(0 0 1u 0 2u {vddhv})
 vddf vdd_f 0 pwl(0 0 1u 0 2u {vdd})
@@ -66,8 +67,8 @@ xr_vcal vcal_s vcal 0 rsil w=0.5u l=14.3u b=0
 
 xrefe vrp_e vrn_e vcm_e vrefa_e vrefc_e vcal_e references
 xreff vrp_f vrn_f vcm_f vrefa_f vrefc_f vcal_f references
-xcole col_e vrefc_e vrefa_e vcal_e vrp_e vrn_e vcm_e 0 0 0 0 0 0 0 0 0 d_hi_e d_lo_e vdd_e vddhv_e 0 column
-xcolf col_f vrefc_f vrefa_f vcal_f vrp_f vrn_f vcm_f 0 0 0 0 0 0 0 0 0 d_hi_f d_lo_f vdd_f vddhv_f 0 column
+xcole col_e vrefc_e vrefa_e vcal_e vrp_e vrn_e vcm_e 0 0 0 vdd_e 0 0 0 0 0 d_hi_e d_lo_e vdd_e vddhv_e 0 column
+xcolf col_f vrefc_f vrefa_f vcal_f vrp_f vrn_f vcm_f 0 0 0 vdd_f 0 0 0 0 0 d_hi_f d_lo_f vdd_f vddhv_f 0 column
 
 .save i(va1) i(va2) i(va3) i(vb1) i(vb2) i(vb3) i(vc1) i(vc2) i(vc3) i(vd1) i(vd2) i(vd3) i(vdda) i(vhva)
 + v(vdd_a) v(vddhv_a) v(vdd_b) v(vdd_c) v(vddhv_c) v(vdd_d) v(vdd_e) v(vdd_f)
