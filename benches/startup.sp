@@ -80,8 +80,10 @@ xcolf col_f vrefc_f vrefa_f vcal_f vrp_f vrn_f vcm_f 0 0 0 vdd_f 0 0 0 0 0 d_hi_
 
 * The column copies stop with a time step too small at ss_cold -20 C with reltol 1e-3, while vddhv rises, and
 * at tt and ss_cold -20 C with 1e-4 alone, on nodes that see only gates and capacitors early in the ramps
-* (col_b, vrp_f). 1e12 ohm on every node, a picoampere a volt, lets them through.
-.options reltol=1e-4 rshunt=1e12
+* (col_b, vrp_f). 1e12 ohm on every node, a picoampere a volt, lets them through. With the column load's gate on
+* its 8 pF hold capacitor they stopped again near the power-good's release (vrp_f, vrefc_e) at one corner or
+* another, and a charge tolerance of 1e-16 C lets every corner through.
+.options reltol=1e-4 rshunt=1e12 chgtol=1e-16
 .tran 5n 420u 0 2u
 
 .control

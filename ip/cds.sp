@@ -99,14 +99,19 @@ xmcl3 pix load_gate vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.6
 
 * load gate filtered, and held while the CDS samples
 * The noise current of ib_col and of the diode, mirrored 2.5 times into the follower's 6 to 8 kohm, would reach
-* V_O above what the CDS cancels. The gate follows the diode through a 0.3 us low-pass while S1 is closed and is
-* held from the reset sample to the next input sampling, so its noise is the same in both samples. The low-pass
-* must stay slow against the column line's own 20 to 45 ns, or the reset sample catches noise that the held gate
-* no longer has.
-xrlg ib_col load_filter vss rhigh w=0.5u l=11.5u b=1 $ about 75 kohm, 0.3 us with xclg, so the gate settles in the 64 idle clocks
-xmlg load_gate g1 load_filter vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdlg load_gate g1b load_gate vss sg13_hv_nmos w=0.25u l=0.45u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u $ half of xmlg, takes back its charge
-xclg load_gate vss cap_cmim w=51.6u l=51.6u $ 4 pF, so the share of the filter's kT/C that the line has not followed at the reset sample stays near 35 uV
+* V_O above what the CDS cancels. The gate follows the diode through a low-pass of about 0.2 us while S1 is
+* closed and is held from the reset sample to the next input sampling, so its noise is the same in both samples.
+* The low-pass must stay slow against the column line's own 20 to 45 ns, or the reset sample catches noise that the
+* held gate no longer has, and fast enough to settle with the bias in the idle clocks before calibration.
+xrlg ib_col load_filter vss rhigh w=1u l=6.5u b=0 $ about 10 kohm, in series with the diode's 1/gm
+xg2bp g2b g2 vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg2bn g2b g2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The switch follows the complement of S2's gate, which is S1's but for the non-overlap, so it stays closed while
+* the power-good holds both open and the gate never floats through the supply ramps. It leaves its charge on the
+* gate at each reset sample and raises the column line by about 0.7 mV, the same in every frame. A shorted dummy
+* to take that back stopped the start-up bench at ss_cold and -20 C.
+xmlg load_gate g2b load_filter vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 4 kohm on at ss_cold
+xclg load_gate vss cap_cmim w=73u l=73u $ 8 pF, its kT/C sets what the line has not followed at the reset sample
 
 * output clamp
 * vo drives only the sensor's gate, because any current drawn from vo near the top of the range costs the
