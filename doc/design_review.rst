@@ -499,3 +499,30 @@ kept, so only the findings that decided them are given here.
      - overload bench (`make overload`), design notes; signoff/pending, ota_input_cm (attempt 3)
 
 With shorter sinks the multiplier of E1 is near 1, so a reset of cmctl could be reviewed again on that basis.
+
+Two later changes, the CDS kept in reset while no pixel is held and the column load's gate held while S1 is open,
+were reviewed together before they were built, by a reviewer who read only the specification and the plan with the
+changes. Each row gives the case that decided a change. G1 came from simulation and was checked in the review,
+G2 came from the review. The design notes keep the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A CDS held since power-up rails V_O, and its first reset samples a recovering gain-boost node, 1 mV rms
+       at ff_hot.
+     - major
+     - S1 closed whenever no pixel is held.
+     - fpn_corners row; logic bench (pending)
+   * - G2
+     - A load gate held from S1 opening cancels nothing, because the reset sample sees its noise through the
+       column line's 20 to 45 ns.
+     - fatal
+     - A low-pass of about 0.2 us ahead of the hold.
+     - noise row, column_load term

@@ -94,12 +94,43 @@ each with its reason in signoff/pending: the full-scale first residue, the OTA i
 overexposed pixel, power with the controller's share, the mdac's extraction in the channel, the crossings'
 findings, and every row of the model and the controller's flow.
 
+## Budgets
+
+The dark fixed pattern at gain one splits into the converter's offset, read from the dark conversion's first
+residue against the VCAL conversion before it, and the CDS, which is the rest. The figures are 1 sigma over 8
+mismatch samples of the fpn bench at each extreme corner (signoff sim at commit b1e2260, schematic blocks with the
+extracted OTA). The converter's share at ff_hot exceeds its line, while the whole stays inside the 1 LSB limit.
+
+| Share | Budget | ss_cold | ff_hot |
+|---|---|---|---|
+| CDS residual offset | 0.4 mV, 0.51 LSB | 0.19 LSB | 0.04 LSB |
+| Converter offset, referred to the input | 0.4 mV, 0.51 LSB | 0.53 LSB | 0.65 LSB |
+| Dark output | 0.73 LSB | 0.57 LSB | 0.63 LSB |
+
+The noise at gain two, 85 C, is estimated by scripts/noise.py with the column line fed through the bench pixel's
+own output resistance (noiseless). Each term is referred to dSIG, in uV rms (signoff sim of the noise bench at
+commit 93f5237, schematic blocks with the extracted OTA). The column load term is what the column line has not
+followed of the held load gate's noise when S1 opens. The CDS amplifier and the residue OTA run over their lines,
+and the total meets the 400 uV limit with 2 uV to spare at ff_hot.
+
+| Term | Allocation | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| CDS kT/C | 60 | 56.2 | 53.6 | 59.3 |
+| CDS amplifier, two samples | 150 | 207.8 | 203.1 | 213.0 |
+| Column load, reset sample | none | 46.4 | 42.7 | 51.1 |
+| Input sampling kT/C | 150 | 145.3 | 138.5 | 153.1 |
+| Auto-zero | 140 | 148.8 | 136.3 | 158.8 |
+| Residue OTA in amplification | 210 | 235.0 | 240.6 | 235.2 |
+| Later cycles | 55 | 51.4 | 49.0 | 54.2 |
+| Total | 340 | 386.8 | 379.5 | 398.0 |
+
 ## Simulation time
 
 One simulated microsecond of the whole column (about 600 transistors, more with the extracted OTA, and the
 co-simulated controller) takes 80 to 130 s of one core with ngspice 45 at reltol = 1e-3 while the other cores are
 busy, so the 17.75 us channel bench runs for about 25 minutes at each corner (24.9 at most in the run above). Most of a whole sign-off run is the
-30 fpn samples (4.56 us each, from a supply ramp) and the three channel runs. A start from an operating point at
+46 fpn samples (3.03 us each, from a supply ramp, 30 at tt and 8 at each extreme corner) and the three channel
+runs. A start from an operating point at
 full supply ran 3.89 us a sample, but 3 of 30 samples found no operating point in a whole CI run, so it is not used
 (design notes). The channel bench solves with KLU, which takes a third
 of the default solver's factor time for the same time points (23.5 against 26.2 CPU minutes at tt, every code the
@@ -154,13 +185,14 @@ References come from outside through about 200 ohm each.
 
 ## Frame timing
 
-A frame is 20 clocks (1 us) and begins at a rising clock edge where start is high, once cal_done or cal_fail is
-set. In each frame the converter converts the V_O held from the previous frame while the CDS takes the next pixel,
-so the first frame after calibration carries no code (it converts VCAL, which keeps the converter in range). The pixel's RST and TX are the sensor's and must keep to this
-table, counted in clocks from the frame's first edge. Outside frames the CDS rests in reset (S1 closed) unless V_O
-holds a pixel that waits for the next start, and a CAL request drops such a pixel without a valid code. The column
-load's gate follows its bias through a 0.3 us low-pass while S1 is closed and is held while S1 is open, so the
-load's bias noise is the same in the reset and the signal sample.
+A frame is 20 clocks (1 us) and begins at a rising clock edge where start is high, once cal_done or cal_fail is set.
+In each frame the converter converts the V_O held from the previous frame while the CDS takes the next pixel, so the
+first frame after calibration carries no code (it converts VCAL, which keeps the converter in range). The pixel's
+RST and TX are the sensor's and must keep to this table, counted in clocks from the frame's first edge. Outside
+frames the CDS rests in reset (S1 closed) unless V_O holds a pixel that waits for the next start, and a CAL request
+drops such a pixel without a valid code. The column load's gate follows its bias through a low-pass of about 0.2 us
+while S1 is closed and is held while S1 is open, so the load's bias noise is the same in the reset and the signal
+sample.
 
 | Event | Clocks |
 |---|---|

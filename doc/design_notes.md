@@ -100,6 +100,44 @@ on its high-impedance node when it opens (the amplifier input, the summing node 
 Shorted half-width dummies on the complement of the switch gate take the charge back. The pedestal at tt went from
 6.6 mV to 0.4 mV (cds_step, vo_dark_mv against 31/32 of the dark dSIG).
 
+**A held dark level 1 mV rms apart at ff_hot after a long hold (whole column and CDS-only, ff_hot).** With S1 open
+outside pixel frames, the CDS sat in hold from power-up to the first pixel, its summing node floating, and V_O
+railed near 0 V. A whole-column run fed from a 5 kohm source, with the drawn ota and mdac and 64 idle clocks, held
+the dark V_O with 1.0 mV rms of spread over 8 mismatch samples. A CDS-only deck showed why: some 300 ns into the
+first S1 after 3.6 us of hold, the gain-boost node of the output cascode (vgb, biased near 1 uA) was still
+recovering, 0.45 V in all, and V_O moved by about 4 mV just before S1 opened, so the reset sample caught it. An
+offset put in on purpose was cancelled to 3%, so the amplifier's own offset was not the cause. The controller now
+keeps S1 closed whenever no pixel is held. On the fpn bench, whose hold before its pixel is shorter, the CDS share
+of the dark spread at ff_hot fell from 0.19 to 0.05 LSB rms (8 samples). A clamped frame before a reset leaves no
+mark on the next reset sample (cds_step, every corner, within 15 uV).
+
+**Noise at gain two 601 to 657 uV once the column line sees the pixel's resistance (noise, 85 C).** The noise bench
+fed the column line from an ideal source through 200 ohm, which shorted the column load's noise current. Fed through
+the bench pixel's own output resistance (6.2 to 8.0 kohm with the column load, noiseless), the CDS term rose from
+217 uV at ff_hot to between 510 and 567 uV. The load mirrors the current noise of ib_col and of its diode 2.5 times
+into that resistance, and the CDS cancels only what lies below a few hundred kHz. A low-pass on the load's gate
+alone needs a time constant near 1 us to bring the CDS term within 5% of an ideal gate, which leaves the gate
+unsettled after the idle clocks. A hold alone (the gate held from S1 opening) was found in review to cancel nothing:
+the reset sample sees the gate's noise through the column line's own 20 to 45 ns while the held gate does not. So
+the gate follows its diode through a low-pass while S1 is closed and is held while it is open, and noise.py counts
+what the line has not followed at the reset sample (column_load). The filter's own kT/C sets that term, and the
+start-up sets how slow the filter may be, because the hold capacitor must charge from the diode once the bias runs.
+At ff_hot, column_load read 30 uV with 250 kohm and 2 pF, 35 uV with 75 kohm and 4 pF, and 51 uV with 10 kohm and 8
+pF. In a CDS-only deck with a 1 us ramp at ss_cold, the gate then lacked 31, 29 and 10 mV of its final 0.92 V at 2.8
+us (the channel bench's calibration start, where ib_col itself still lacks 4.7 mV) and 2.8, 1.4 and 0.1 mV at 4.2 us
+(64 idle clocks). 20 kohm and 8 pF settled no faster than 75 kohm and 4 pF, and 10 or 12 pF settled slower, because
+the diode's own 1/gm charges the capacitor. The design takes 10 kohm and 8 pF: vn_uv reads 386.8, 379.5 and 398.0 uV
+at tt, ss_cold and ff_hot, 2 uV under the limit at ff_hot. The estimate of the CDS term by a 318 kHz corner agrees
+with a weighting by 4 sin^2(pi f T) for T = 600 ns to 3% (213 against 207 uV at ff_hot, ideal gate).
+
+**The load-gate switch broke the start-up bench (startup, whole-column copies).** Driven by g1, the switch was open
+while the power-good held S1 open, the gate floated through the supply ramps, and the copies stopped with a time
+step too small (ss_cold, -20 C, node vrp_f), or with s1 tied low V_O reached 1.337 V at ff_hot and -20 C. The switch
+now follows the complement of S2's gate, which the power-good also holds low, so the gate follows its diode from the
+first moment. A shorted half-width dummy that took back the switch's charge stopped the same bench at ss_cold and
+-20 C and was left out. The switch's charge raises the column line by about 0.7 mV at each reset sample (cds_step,
+tt, dark dSIG 16.09 against 16.75 mV), the same in every frame.
+
 ## Residue OTA
 
 **A plain folded cascode gave 57.8 dB over the swing at tt and 56 dB at ss (loop).** The lv nMOS intrinsic gain is
@@ -512,6 +550,33 @@ operating point came only from ngspice's transient fallback, which took minutes,
 about what a sample took before (up to 9.9 minutes in a sign-off run), and the one calibration pair solved to 2.0062
 against 1.995 for the samples with the ramp, probably because two auto-zero clocks do not settle the OTA input common
 mode (not followed further). The ramp and the idle stay.
+
+**Dark FPN of 2.59 LSB rms at ss_cold came from the bench's calibration pair (fpn, ss_cold, 8 samples).** The bench
+took one calibration pair after 8 idle clocks and rebuilt the dark output with its radix. The OTA input common mode
+was still settling, so the pair's two conversions saw different offsets, and its radix scattered from 1.9936 to
+2.0168, nine times the spread of C1/C2 mismatch. A dark conversion's digits are all -1, so its rebuilt code moves
+about 500 LSB per unit of radix, and the dark output followed the radix. The bench now idles 32 clocks and reads the
+output from the dark conversion's first residue as 512 (1 + r1 / (b VR)), with b from the VCAL conversion just
+before it. That is what a calibrated radix rebuilds, without the code step, and it keeps the converter's offset.
+Reading 512 (1 + r1 / VR) instead charges C1/C2 to the figure: the drawn mdac's b is 0.45 to 0.67% low at ss_cold
+(converter alone, 8 samples), which reads as 2 to 4 mV of first-residue error that no rebuilt code carries.
+
+**Which mismatch dominates the dark output (fpn, 8 samples a corner, schematic blocks with the extracted OTA, the
+final CDS).** The figure splits into the converter's offset (offset_mv over b, in LSB) and the CDS (the rest). The
+converter leads at both corners, with 0.65 LSB rms at ff_hot (0.50 mV of first-residue offset, against 0.4 mV in the
+budget) and 0.53 at ss_cold, where the CDS gives 0.04 and 0.19 LSB. The totals are 0.63 and 0.57 LSB rms. Adding
+devices to a block renumbers the mismatch draws of every block after it, so two runs of 8 samples on different
+netlists are different draws: before the column load's hold, ss_cold read 0.26 LSB from the converter and b varied
+0.075% rms, against 0.126% with the hold.
+
+**Eight samples a corner are a short run.** With a true sigma of 0.86 LSB, an 8-sample estimate exceeds 1 LSB in
+about a fifth of the draws, and a true 1.2 LSB still passes in about a third (hand estimate in review). The corner
+row is a check on what grows at the extremes, beside the locked 30-sample row at tt.
+
+**A time step too small at ff_hot (fpn, ff_hot, sample 5, the bench with the calibration pair).** The run stopped at
+4.15 us, at a clock edge in the dark conversion, and named no node. 1e12 ohm on every node or reltol = 5e-4 let it
+through (dark output 17.7 and 16.9 LSB, the spread coming from the pair's radix). The bench that reads the first
+residue finished all 8 samples at both corners, so the shunt was not added.
 
 ## Controller
 
