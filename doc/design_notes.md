@@ -561,13 +561,14 @@ before it. That is what a calibrated radix rebuilds, without the code step, and 
 Reading 512 (1 + r1 / VR) instead charges C1/C2 to the figure: the drawn mdac's b is 0.45 to 0.67% low at ss_cold
 (converter alone, 8 samples), which reads as 2 to 4 mV of first-residue error that no rebuilt code carries.
 
-**Which mismatch dominates the dark output (fpn, 8 samples a corner, schematic blocks with the extracted OTA, the
-final CDS).** The figure splits into the converter's offset (offset_mv over b, in LSB) and the CDS (the rest). The
-converter leads at both corners, with 0.65 LSB rms at ff_hot (0.50 mV of first-residue offset, against 0.4 mV in the
-budget) and 0.53 at ss_cold, where the CDS gives 0.04 and 0.19 LSB. The totals are 0.63 and 0.57 LSB rms. Adding
-devices to a block renumbers the mismatch draws of every block after it, so two runs of 8 samples on different
-netlists are different draws: before the column load's hold, ss_cold read 0.26 LSB from the converter and b varied
-0.075% rms, against 0.126% with the hold.
+**Which mismatch dominates the dark output (fpn, .ci/run of commit d91e6bf, schematic blocks with the extracted
+OTA).** The figure splits into the converter's offset (offset_mv over b, in LSB) and the CDS (the rest). The
+converter leads with 0.45, 0.25 and 0.72 LSB rms at tt, ss_cold and ff_hot (0.56 mV of first-residue offset at
+ff_hot against 0.4 mV in the budget), where the CDS gives 0.11, 0.18 and 0.05 LSB. The totals are 0.47 LSB over 30
+samples at tt and 0.34 and 0.71 LSB over 8 at ss_cold and ff_hot. The old bench read 0.354 LSB at tt, with one
+calibration pair's radix in place of b. Adding devices to a block renumbers the mismatch draws of every block after
+it, so runs on different netlists are different draws: with the 75 kohm and 4 pF load filter the same 8-sample runs
+read 0.57 and 0.63 LSB.
 
 **Eight samples a corner are a short run.** With a true sigma of 0.86 LSB, an 8-sample estimate exceeds 1 LSB in
 about a fifth of the draws, and a true 1.2 LSB still passes in about a third (hand estimate in review). The corner
