@@ -203,12 +203,7 @@ def frozen_gate_residue(feed, folder):
     run("gate_noise", noise_deck(body, "xcds.load_gate", table="gate_noise.txt"), folder)
     frequency, (spectrum,) = read_table(folder / "gate_noise.txt", 1)
     probe = body + "\nigate 0 xcds.load_gate dc 0 ac 1\n"
-    path = folder / "gate_transfer.sp"
-    path.write_text(deck(probe, TRANSFER_CONTROL.format(table="gate_transfer.txt")))
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=900)
-    (folder / "gate_transfer.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^Error", done.stdout + done.stderr, re.M):
-        raise RuntimeError(f"the run gate_transfer failed; see {folder / 'gate_transfer.log'}")
+    simulate("gate_transfer", deck(probe, TRANSFER_CONTROL.format(table="gate_transfer.txt")), folder, [])
     points, (real, imag) = read_table(folder / "gate_transfer.txt", 2)
     if len(points) != len(frequency) or not np.allclose(points, frequency, rtol=1e-6):
         raise RuntimeError("the gate's noise and transfer runs have different frequency points")
