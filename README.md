@@ -35,7 +35,7 @@ Figures from a .ci/run on a clean clone of commit d91e6bf with an empty HOME (87
 | noise | at most 400 uV | 386.8 | 379.5 | 398 | schematic | met |
 | fpn | at most 1 LSB | 0.4682 | - | - | schematic | met |
 | gain_ratio | -1 to 1 % | 0.2397 | - | - | schematic | met |
-| power | at most 750 uW | - | - | - | - | pending: the analog supplies draw 731 uW at tt (power bench, before the last converter pass) and the bench prints no channel_uw, because the controller's share from OpenSTA is missing: its Newton datapath does not synthesize in reasonable time yet; with about 60 uW for the controller the channel would be near 790 uW |
+| power | at most 750 uW | - | - | - | - | pending: the analog supplies draw 732.6 uW at tt (power bench, .ci/run of d91e6bf) and the bench prints no channel_uw, because the controller's share from OpenSTA is missing: its Newton datapath does not synthesize in reasonable time yet; with about 60 uW for the controller the channel would be near 790 uW |
 | power_stretch | at most 400 uW | - | - | - | - | stretch, gates nothing |
 | inl | at most 1.5 LSB | - | - | - | - | pending: the real-number model is not built yet |
 | inl_stretch | at most 1 LSB | - | - | - | - | stretch, gates nothing |
