@@ -14,17 +14,11 @@ LEVELS = 2
 
 
 def figures(table):
-    time = measure.column(table, "time")
     complete = measure.input_conversions(table, THRESHOLD, LEVELS)
     values = {}
     errors = []
     for number, one in enumerate(complete, start=1):
-        # x is read 2 ns before the first amplifying clock, after the tie has opened
-        amp_rises = measure.crossings(time, measure.column(table, "amp"), THRESHOLD, True)
-        sampled = amp_rises[amp_rises > one["start"]]
-        if not len(sampled):
-            raise measure.MeasureError(f"conversion {number} has no amplifying clock")
-        x = measure.value_at(time, measure.column(table, "vo") - measure.column(table, "vrefa"), sampled[0] - 2e-9)
+        x = measure.sampled_input(table, one["start"], "vo", THRESHOLD)
         code = measure.reconstruct(one["digits"][:10], 2.0)
         ideal = x / measure.LSB_V
         text = " ".join(f"{digit:+d}" if digit else "0" for digit in one["digits"][:10])

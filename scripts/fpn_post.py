@@ -20,15 +20,11 @@ VR = 0.4
 
 
 def first_step(table, conversion, plus):
-    """Sampled input x (plus less vrefa, 2 ns before the first amplifying clock) and the held first residue."""
-    time = measure.column(table, "time")
-    amp_rises = measure.crossings(time, measure.column(table, "amp"), THRESHOLD, True)
-    sampled = amp_rises[amp_rises > conversion["start"]]
+    """Sampled input x (plus less vrefa) and the held first residue of a conversion."""
     held = measure.held_residues(table, conversion, THRESHOLD, count=1)
-    if not len(sampled) or not len(held):
+    if not len(held):
         raise measure.MeasureError("a conversion ends before its first residue is held")
-    x = measure.value_at(time, measure.column(table, plus) - measure.column(table, "vrefa"), sampled[0] - 2e-9)
-    return float(x), float(held[0])
+    return measure.sampled_input(table, conversion["start"], plus, THRESHOLD), float(held[0])
 
 
 def figures(table):

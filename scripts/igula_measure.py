@@ -192,6 +192,16 @@ def held_residues(table, conversion, threshold, count=None):
     return np.array(held)
 
 
+def sampled_input(table, start, plus, threshold):
+    """x = plus - vrefa 2 ns before the first amplifying clock after start, once the tie has opened."""
+    time = column(table, "time")
+    amp_rises = crossings(time, column(table, "amp"), threshold, True)
+    sampled = amp_rises[amp_rises > start]
+    if not len(sampled):
+        raise MeasureError("a conversion has no amplifying clock")
+    return float(value_at(time, column(table, plus) - column(table, "vrefa"), sampled[0] - 2e-9))
+
+
 def reconstruct(digits, radix):
     """Code = round(512 (1 + sum d(k) G^-k)), clipped to 0..1023."""
     digits = np.asarray(digits, float)
